@@ -8,10 +8,8 @@ set num_threads=1
 
 dc temp -40 85 5
 let iout_ua = -i(vout) * 1e6
-let i_max = vecmax(iout_ua)
-let i_min = vecmin(iout_ua)
+.include measure_tc.inc
 let i_mean = mean(iout_ua)
-let tc_ppm = (i_max - i_min) / i_mean / 125 * 1e6
 
 echo "tc_ppm = $&tc_ppm"
 echo "code = $&code"

@@ -5,7 +5,8 @@ let weight = 32
 foreach bit 5 4 3 2 1 0
   alter vtrim$bit dc = $&vddd_v
   op
-  if v(rext) gt v(xdut.vcmp)
+  let above = v(rext) - v(xdut.vcmp)
+  if above gt 0
     let code = code + weight
   else
     alter vtrim$bit dc = 0

@@ -1,0 +1,12 @@
+Ripple of a 20 uA current carrying 0.1 uA at 1 MHz, opposite phase
+* expect ripple_pct 0.5 0.01
+vout a 0 dc 0
+i1 0 a dc 20u sin(20u -0.1u 1meg)
+r1 a 0 1k
+.control
+set num_threads=1
+tran 2n 5u 0 5n
+.include ../../bench/measure_ripple.inc
+echo "ripple_pct = $&ripple_pct"
+.endc
+.end

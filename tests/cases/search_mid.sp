@@ -1,0 +1,10 @@
+Trim search on a falling stand-in that crosses VCMP between codes 41 and 42
+* expect code 41 0
+.param v_start=1.4
+.include search_fixture.inc
+.control
+set num_threads=1
+.include ../../bench/trim_search.inc
+echo "code = $&code"
+.endc
+.end
