@@ -51,27 +51,27 @@ let t_done_us = (t_done_s - 10u) * 1e6
 
 * before calibration, at the first strobe
 meas tran t_strobe_s when v(xdut.strobe)=$&half_a rise=1
-meas tran i_precal find i(vout) at=t_strobe_s
-let i_precal_ua = -i_precal * 1e6
+meas tran i_precal find i(vout) at=$&t_strobe_s
+let i_precal_ua = i_precal * 1e6
 
 * after calibration, over the last half microsecond before DONE + 1 us
 let t_end = t_done_s + 1u
 let t_begin = t_done_s + 0.5u
-meas tran i_final avg i(vout) from=t_begin to=t_end
-let i_out_ua = -i_final * 1e6
-meas tran i_dda avg i(vdda_source) from=t_begin to=t_end
-meas tran i_ddd avg i(vddd_source) from=t_begin to=t_end
+meas tran i_final avg i(vout) from=$&t_begin to=$&t_end
+let i_out_ua = i_final * 1e6
+meas tran i_dda avg i(vdda_source) from=$&t_begin to=$&t_end
+meas tran i_ddd avg i(vddd_source) from=$&t_begin to=$&t_end
 let p_uw = -(i_dda * vdda_v + i_ddd * vddd_v) * 1e6
 
 * held code
-meas tran code_bit0 find v(trim0) at=t_end
-meas tran code_bit1 find v(trim1) at=t_end
-meas tran code_bit2 find v(trim2) at=t_end
-meas tran code_bit3 find v(trim3) at=t_end
-meas tran code_bit4 find v(trim4) at=t_end
-meas tran code_bit5 find v(trim5) at=t_end
+meas tran code_bit0 find v(trim0) at=$&t_end
+meas tran code_bit1 find v(trim1) at=$&t_end
+meas tran code_bit2 find v(trim2) at=$&t_end
+meas tran code_bit3 find v(trim3) at=$&t_end
+meas tran code_bit4 find v(trim4) at=$&t_end
+meas tran code_bit5 find v(trim5) at=$&t_end
 let code = (code_bit0 gt half) + 2 * (code_bit1 gt half) + 4 * (code_bit2 gt half) + 8 * (code_bit3 gt half) + 16 * (code_bit4 gt half) + 32 * (code_bit5 gt half)
-meas tran done_level find v(done) at=t_end
+meas tran done_level find v(done) at=$&t_end
 let done = done_level gt half
 
 echo "i_out_ua = $&i_out_ua"

@@ -2,18 +2,18 @@ PYRCAL line regulation and output compliance at code 32
 
 .include held_code.inc
 
+* Both sweeps are slow ramps in one transient, since DC sweeps of the whole
+* self-biased circuit lose the operating point. VDDA ramps first with the
+* output at 1.5 V, then the output ramps at the corner supply.
+vdda_source vdda_src 0 pwl(0 2.95 10u 2.95 50u 3.65 52u {vdd})
+vout iout_src 0 pwl(0 1.5 55u 1.5 56u 0.45 60u 0.45 100u {vdd - 0.75})
+
 .control
 set num_threads=1
-
-* line, VDDA from 3.0 to 3.6 V
-dc vdda_source 3.0 3.65 0.05
-let iout = -i(vout)
+save i(vout) v(vdda_src) v(iout_src)
+tran 5n 100u 0 50n
 .include measure_line.inc
-
-* compliance, output from 0.5 V to VDDA - 0.8 V at the corner supply
 let v_top = vdda_v - 0.8
-dc vout 0.5 $&v_top 0.02
-let iout = -i(vout)
 .include measure_compliance.inc
 
 echo "line_pct_per_v = $&line_pct_per_v"

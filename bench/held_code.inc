@@ -5,12 +5,10 @@
 .csparam vdda_v={vdd}
 .csparam vddd_v={vddd}
 
-* supplies through their source resistance
-vdda_source vdda_src 0 dc {vdd} sin({vdd} 0 1meg)
+* VDDA comes from the bench, as vdda_source at node vdda_src
 rdda vdda_src vdda 1
 cdda vdda 0 100p
-vddd_source vddd vss_ddd dc {vddd}
-rssd vss_ddd 0 0.01
+vddd_source vddd 0 dc {vddd}
 
 * tie-offs at the logic pins, reset code 100000, replica off
 vtrim0 trim0 0 dc 0
@@ -25,11 +23,12 @@ vstrobe strobe 0 dc 0
 cready ready 0 5f
 ccmp cmp 0 5f
 
-* output held at 1.5 V, and the external resistor with its pad
-vout iout_src 0 dc 1.5
+* output, held by the bench as vout at node iout_src
 rout iout_src iout 10
 rext rext 0 120k
 cpad rext 0 2p
+
+.nodeset v(xdut.vref)=1.2 v(xdut.vcmp)=1.194 v(xdut.base)=1.04 v(xdut.sense)=1.2
 
 xdut vdda vddd 0 iout rext trim0 trim1 trim2 trim3 trim4 trim5
 + rep_en cmp_en strobe ready cmp pyrcal_analog

@@ -2,6 +2,9 @@ PYRCAL output current under 50 mV of supply ripple at 1 MHz
 
 .include held_code.inc
 
+vdda_source vdda_src 0 dc {vdd} sin({vdd} 0 1meg)
+vout iout_src 0 dc 1.5
+
 .control
 set num_threads=1
 .include trim_search.inc

@@ -6,7 +6,7 @@
 
 * bandgap loop
 xbandgap vdda vss base c1 c2 vref vcmp ptat bandgap
-xerror_amp vdda vss c1 c2 base nbias0 error_amp
+xerror_amp vdda vss c1 c2 vref nbias0 error_amp
 xbias vdda vss ptat nbias0 nbias1 nbias2 nbias3 bias
 xstartup vdda vss ptat base ready startup
 

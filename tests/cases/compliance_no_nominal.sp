@@ -1,12 +1,12 @@
-Compliance from a sweep that misses the 1.5 V point
+Compliance from a ramp that misses the 1.5 V point
 * expect error
 vsupply top 0 dc 11.5
-vout a 0 dc 1.5
-r1 top a 1meg
+r1 top iout_src 1meg
+vout iout_src 0 pwl(0 1.0 5u 1.0 6u 0.45 10u 0.45 50u 1.2)
 .control
 set num_threads=1
-dc vout 0.5 1.2 0.02
-let iout = i(vout)
+tran 5n 50u 0 50n
+let v_top = 2.2
 .include ../../bench/measure_compliance.inc
 echo "compliance_pct = $&compliance_pct"
 .endc

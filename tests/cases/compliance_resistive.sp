@@ -1,12 +1,12 @@
 Compliance of a 10 uA source with 1 Mohm of output resistance
 * expect compliance_pct 17.0 0.1
 vsupply top 0 dc 11.5
-vout a 0 dc 1.5
-r1 top a 1meg
+r1 top iout_src 1meg
+vout iout_src 0 pwl(0 1.5 5u 1.5 6u 0.45 10u 0.45 50u 2.25)
 .control
 set num_threads=1
-dc vout 0.5 2.2 0.02
-let iout = i(vout)
+tran 5n 50u 0 50n
+let v_top = 2.2
 .include ../../bench/measure_compliance.inc
 echo "compliance_pct = $&compliance_pct"
 .endc

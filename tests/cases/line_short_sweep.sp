@@ -1,11 +1,11 @@
-Line regulation from a sweep that stops short of 3.6 V
+Line regulation from a ramp that stops short of 3.6 V
 * expect error
-vdda_source a 0 dc 3.3
-r1 a 0 330k
+vdda_source vdda_src 0 pwl(0 2.95 10u 2.95 50u 3.45)
+vout vdda_src x dc 0
+r1 x 0 330k
 .control
 set num_threads=1
-dc vdda_source 3.0 3.45 0.05
-let iout = -i(vdda_source)
+tran 5n 50u 0 50n
 .include ../../bench/measure_line.inc
 echo "line_pct_per_v = $&line_pct_per_v"
 .endc

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, and
+later by a second reading of the plan against the specification. Each row is a
+failing case that was shown, the fix taken, and the test or run that covers it
+today. "Not yet" names the part of the work that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Every npn13G2 instance draws its own IS mismatch whatever its Nx, so a
+       1:8 pair of one and eight devices leaves VREF with about 2% sigma,
+       which calibration cannot remove because VREF is also the comparator's
+       reference.
+     - blocks accuracy
+     - The pair is built from 16 unit-side and 128 8x-side separate Nx = 1
+       instances. The unit side grows to 24 or 32 if the mismatch runs ask
+       for it.
+     - accuracy row, 10 mismatch samples at each corner (``signoff run``)
+   * - 2
+     - A search that keeps a bit while the current is high ends a whole step
+       high, and a bypassed section leaves its gate in series, so the step
+       from code 31 to 32 is 1.33%.
+     - blocks accuracy
+     - The comparator compares against VCMP, 0.5% below VREF, so the search
+       rounds to nearest. Each section is 2^k LSB plus its own gate's
+       on-resistance.
+     - trim bench (every step from 0 to 63), cal bench prints the final code
+   * - 3
+     - The logic samples two clocks after the strobe falls, when a
+       regenerative latch has already reset, so every decision reads the
+       reset level and the code ends at 0 or 63.
+     - blocks accuracy
+     - A set-reset latch behind the regenerative latch holds the decision
+       until the next strobe.
+     - comparator bench (+-0.5 mV in both orders, read at the sampling clock);
+       logic bench with a resetting comparator model: not yet (logic bench)
+   * - 4
+     - Resistor corners move the rppd body but not its heads, so 0.5 um units
+       leave RS at +42 and -38 ppm/K at the outer resistor corners.
+     - costs margin
+     - Units about 1 um long, with rsil in the ratio fitted to the midpoint of
+       the resistor corners.
+     - trim bench prints the unit TCs and RS drift, tempco bench at every
+       corner; res_wcs with hbt_bcs outside CI: not yet (corner closure)
+   * - 5
+     - Sections at the VSS end leave the PMOS half of each gate off and couple
+       VDDA ripple through its well into RS, and the bottom NMOS sees 3.6 V
+       from gate to source.
+     - costs margin
+     - Sections at the VREF end, PMOS wells on their own section node.
+     - psrr bench at every corner, trim bench
+   * - 6
+     - sg13_hv gates are rated 3.3 V at 27 C but level shifters and the latch
+       see 3.6 V at ff_hot, and the npn13G2 minima (BVCEO 1.4 V, BVEBO
+       1.0 V) are tighter than the specification's 1.5 V.
+     - minor
+     - Long-channel full-swing devices (NMOS L >= 0.6 um, PMOS L >= 0.5 um),
+       cascoded bandgap collectors, the 3.6 V exposure stated in the
+       datasheet.
+     - npn_junctions row of the startup bench at every corner and ramp; the
+       bench also prints the largest sg13_hv gate voltage
+   * - 7
+     - If VDDD arrives after RST_N is released, the flip-flops start with no
+       reset and DONE can rise with any code.
+     - minor
+     - RST_N is a VDDD-domain signal that the host holds low until VDDD is
+       valid.
+     - supply-order cases outside CI: not yet (corner closure)
+   * - 8
+     - A 1 ms ramp with the logic running costs over an hour of CPU, and a
+       planted fault on a sampled row reruns 33 cal runs.
+     - CI time
+     - The startup bench is analog only with the clock still. Only cal runs
+       the logic, the other benches find the code by a DC trim search. Faults
+       sit on short rows.
+     - CI time printed by ``.ci/run``
+   * - 9
+     - Accuracy, tempco and ripple are bound to extracted transistors, but
+       every bench simulates schematics, so a drift moved by wiring in the
+       core or the resistor chain would pass unseen.
+     - blocks release
+     - The three rows stay on the pending list until the bandgap core and the
+       sense resistor are drawn and their extracted netlists are in the cal,
+       tempco and psrr decks.
+     - ``signoff/pending`` rows for accuracy, tempco and ripple; layout: not
+       yet
+   * - 10
+     - VDDA and VDDD are independent, but the corners move them together. A
+       level-up is weakest at ss, -40 C, VDDA 3.6 V and VDDD 1.08 V, where its
+       NMOS has little overdrive against strong PMOS pull-ups. A stuck shifter
+       would let the logic raise DONE with a wrong code.
+     - blocks accuracy
+     - The comparator bench, which drives the strobe through the level-up and
+       checks a trim-line level-up, also runs at VDDA 3.0 and 3.6 V at every
+       corner. The cal bench is run at the ss_cold crossing by ``make
+       crossings``.
+     - project row ``level_shift`` on the comparator bench; ``make
+       crossings``
