@@ -16,8 +16,8 @@ rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 10.2u 0 10.2005u {vddd})
 rrst rst_src rst_n 100
 
-* output held at 1.5 V, and the external resistor with its pad
-vout iout_src 0 1.5
+* output brought to 1.5 V with the supply, and the external resistor with its pad
+vout iout_src 0 pwl(0 0 10u 1.5)
 rout iout_src iout 10
 rext rext 0 120k
 cpad rext 0 2p
@@ -45,12 +45,11 @@ tran 1n 37u 0 4n
 
 * time to DONE from the end of the ramp
 let half = vddd_v / 2
-let half_a = vdda_v / 2
 meas tran t_done_s when v(done)=$&half rise=1
 let t_done_us = (t_done_s - 10u) * 1e6
 
 * before calibration, at the first strobe
-meas tran t_strobe_s when v(xdut.strobe)=$&half_a rise=1
+meas tran t_strobe_s when v(xdut.strobe)=$&half rise=1
 meas tran i_precal find i(vout) at=$&t_strobe_s
 let i_precal_ua = i_precal * 1e6
 

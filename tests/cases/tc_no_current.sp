@@ -4,7 +4,9 @@ v1 a 0 dc 1
 r1 a 0 10k tc1=100e-6
 .control
 set num_threads=1
-dc temp -40 85 5
+dc temp 25 -40 -5
+set cold_plot = $curplot
+dc temp 25 85 5
 .include ../../bench/measure_tc.inc
 echo "tc_ppm = $&tc_ppm"
 .endc

@@ -5,8 +5,7 @@ vout a b dc 0
 r1 b 0 10k tc1=-100e-6
 .control
 set num_threads=1
-dc temp -40 85 5
-let iout_ua = i(vout) * 1e6
+.include ../../bench/sweep_temp.inc
 .include ../../bench/measure_tc.inc
 echo "tc_ppm = $&tc_ppm"
 .endc
