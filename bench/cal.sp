@@ -41,7 +41,7 @@ xdut vdda vddd 0 iout rext clk rst_n done trim0 trim1 trim2 trim3 trim4 trim5 py
 set num_threads=1
 shell ln -sfn $ROOT/build/rtl/pyrcal_cal.vvp pyrcal_cal.vvp
 save v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(xdut.strobe) v(rext) i(vout) i(vdda_source) i(vddd_source)
-tran 1n 37u 0 4n
+tran 1n 38u 0 4n
 
 * time to DONE from the end of the ramp
 let half = vddd_v / 2

@@ -4,7 +4,8 @@
 // is set, the replica node settles, the comparator is strobed for two clocks
 // and its held decision is read two clocks later; a 1 (current too high)
 // keeps the bit. After bit 0 the replica and comparator are switched off,
-// done is raised and the code is held until the next reset.
+// and done is raised 64 clocks later, once the output has recovered from the
+// replica's switch-off. The code is then held until the next reset.
 
 `timescale 1ns / 1ps
 
@@ -26,8 +27,9 @@ module pyrcal_cal (
     localparam int STROBE_START = 58;
     localparam int STROBE_END = 60;
     localparam int SAMPLE_AT = 62;
+    localparam int RECOVER_CYCLES = 64;
 
-    typedef enum logic [1:0] {IDLE, SETTLE, SEARCH, FINISHED} state_t;
+    typedef enum logic [2:0] {IDLE, SETTLE, SEARCH, RECOVER, FINISHED} state_t;
 
     state_t     state;
     logic [6:0] count;
@@ -59,7 +61,7 @@ module pyrcal_cal (
             cmp_en    <= 1'b0;
             strobe    <= 1'b0;
             done      <= 1'b0;
-        end else if (state != FINISHED && !ready_sync[1]) begin
+        end else if (state != RECOVER && state != FINISHED && !ready_sync[1]) begin
             // A core that drops out during calibration restarts the search.
             state     <= IDLE;
             count     <= '0;
@@ -98,13 +100,21 @@ module pyrcal_cal (
                         trim[bit_index] <= decision;
                         count <= '0;
                         if (bit_index == 3'd0) begin
-                            state  <= FINISHED;
+                            state  <= RECOVER;
                             rep_en <= 1'b0;
                             cmp_en <= 1'b0;
-                            done   <= 1'b1;
                         end else begin
                             bit_index <= bit_index - 3'd1;
                         end
+                    end else begin
+                        count <= count + 7'd1;
+                    end
+                end
+
+                RECOVER: begin
+                    if (count == 7'(RECOVER_CYCLES - 1)) begin
+                        state <= FINISHED;
+                        done  <= 1'b1;
                     end else begin
                         count <= count + 7'd1;
                     end
