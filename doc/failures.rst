@@ -62,3 +62,65 @@ The first DC trim search compared ``v(rext)`` with ``v(xdut.vcmp)`` inside an
 error and the search returned code 0. Its known-answer test caught it. The
 difference is now formed in a ``let``, which fails loudly when a vector is
 missing.
+
+REXT kicked by the comparator turning on
+----------------------------------------
+
+Enabling the comparator kicks REXT by 83 mV through the large input gates, and
+with 120 kohm and 2 pF the node needs about 3 us to settle. The logic raises
+cmp_en together with rep_en at the start of its 4 us wait, so the kick has
+settled before the first strobe.
+
+Latch kickback reversed the first decision at ff_hot
+----------------------------------------------------
+
+The regenerative latch kicked the preamplifier outputs hard enough to reverse
+a 6.5 mV difference on the first strobe at ff_hot. The preamplifier outputs
+now carry 150 fF of MIM capacitance, the input pair is wider and shorter, and
+the set-reset latch is driven through buffers.
+
+Level-up margin at the supply crossing
+--------------------------------------
+
+With 4 um pull-downs the level-up switched only down to VDDD = 0.95 V at ss,
+-40 C and VDDA = 3.6 V. The pull-downs are now 6 um wide, which moves that
+point to 0.9 V.
+
+Supply ripple through the trim gates
+------------------------------------
+
+With plain transmission gates, 50 mV at 1 MHz on VDDA moved IOUT by 0.9 to
+1.24%, against 0.15% with quiet trim lines. An on NMOS couples VDDA into RS
+through its channel charge and an off PMOS through its well. No gate size
+within the 0.5% on-resistance share fixes it, so every gate line has an RC
+filter (250 kohm, 1.2 pF) and the gates were made smaller.
+
+Trim filter too slow for the search
+-----------------------------------
+
+With 1 Mohm in the gate-line filter, the gate charge still flowing into RS left
+an error of 0.6 to 1.4 LSB 1.8 us after a bit was cleared. 250 kohm brings it
+to 0.06 to 0.16 LSB.
+
+V-to-I phase margin lost to the amplifier's mirror pole
+-------------------------------------------------------
+
+An 8/20 um PMOS load in the V-to-I amplifier put its mirror pole low enough to
+leave 49 degrees at ff_hot. A 3/6 um load gives 65 to 70 degrees.
+
+Sense resistor drift fit moved with the gates
+---------------------------------------------
+
+The larger on-resistance of the final gates, which drifts like rsil, pushed the
+RS slope at code 32 to +3.4 ppm/K. The rsil length was fitted again (2.03 um
+a step) to bring the slope at the midpoint of the resistor corners back to
+zero.
+
+Output dip when the replica is switched off
+-------------------------------------------
+
+Switching the replica leg off at the end of the search pulls the shared gate
+node, and IOUT dips by 15% for about 0.3 us and recovers within 2 us (held-code
+transient at tt). With DONE raised together with the switch-off, the first cal
+run read IOUT 2.6% low half a microsecond after DONE. The logic now raises
+DONE 64 clocks (2 us) after the replica and comparator are switched off.
