@@ -33,6 +33,8 @@ xvcmpload2 0 vcmp2 0 0 sg13_hv_nmos w=10u l=10u
 + v(xbg1.k1)=1.16 v(xbg1.k2)=1.16 v(xbg2.k1)=1.16 v(xbg2.k2)=1.16
 + v(ptat1)={vdd-1.05} v(nbias01)={vdd-1.05} v(ptat2)={vdd-1.05} v(nbias02)={vdd-1.05}
 + v(xsu1.det)={vdd-0.03} v(ready1)={vdd} v(xsu2.det)={vdd-0.03} v(ready2)={vdd}
++ v(xsu1.timer)={vdd} v(xsu2.timer)={vdd} v(xsu1.nthr)=0.69 v(xsu2.nthr)=0.69
++ v(xea1.tail)={vdd-0.45} v(xea2.tail)={vdd-0.45} v(xea1.x)=0.78 v(xea2.x)=0.78
 
 .control
 set num_threads=1

@@ -1,95 +1,135 @@
-PYRCAL core start-up over a supply ramp
+PYRCAL start-up of the whole analog circuit over a supply ramp
 
-* supply ramp through the source resistance
-vsup vsrc 0 dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
-rsup vsrc vdda 10
+.include ../spice/pyrcal.sp
 
-* core
-xbg vdda 0 base c1 c2 vref vcmp ptat bandgap
-xea vdda 0 c1 c2 vref nbias0 error_amp
-xbias vdda 0 ptat nbias0 nbias1 nbias2 nbias3 bias
-vinj inject base 0
-xsu vdda 0 ptat inject ready startup
+* supplies through their source resistance, VDDD first
+vddd_source vddd_src 0 dc {vddd} pwl(0 0 0.5u {vddd})
+rddd vddd_src vddd 1
+vdda_source vdda_src 0 dc {vdd} pwl(0 0 1u 0 {1u + ramp_us*1u} {vdd})
+rdda vdda_src vdda 10
 
-* next-stage bias diodes, 2 uA each
-xvibias nbias1 nbias1 vdda vdda sg13_hv_pmos w=2u l=4u
-xmirbias nbias2 nbias2 vdda vdda sg13_hv_pmos w=2u l=4u
+* logic pins as held in reset, code 100000
+rtrim5 vddd trim_in5 1k
+rtrim4 trim_in4 0 1k
+rtrim3 trim_in3 0 1k
+rtrim2 trim_in2 0 1k
+rtrim1 trim_in1 0 1k
+rtrim0 trim_in0 0 1k
+rrep_en rep_en_in 0 1k
+rcmp_en cmp_en_in 0 1k
+rstrobe strobe_in 0 1k
 
-* V-to-I amplifier and comparator gates
-xvrefload 0 vref 0 0 sg13_hv_nmos w=10u l=10u
-xvcmpload 0 vcmp 0 0 sg13_hv_nmos w=10u l=10u
+* output held at 1.5 V, brought up with VDDA
+vout iout_src 0 dc 1.5 pwl(0 0 1u 0 {1u + ramp_us*1u} 1.5)
+rout iout_src iout 10
 
-* ready into the level-down input
-xreadyload 0 ready 0 0 sg13_hv_nmos w=1u l=0.6u
+* external resistor with its pad, and the logic inputs
+rext rext 0 120k
+cpad rext 0 2p
+cready ready_out 0 5f
+ccmp cmp_out 0 5f
 
-.csparam ramp_s = {ramp_us*1e-6}
+xdut vdda vddd 0 iout rext trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5
++ rep_en_in cmp_en_in strobe_in ready_out cmp_out pyrcal_analog
 
-.nodeset v(vref)=1.2 v(vcmp)=1.194 v(base)=1.04
-+ v(xbg.k1)=1.16 v(xbg.k2)=1.16 v(xbg.k3)=1.17 v(xbg.vcas)=2.1
-+ v(c1)={vdd-1.55} v(c2)={vdd-1.55} v(ptat)={vdd-1.03} v(nbias0)={vdd-1.03}
-+ v(nbias1)={vdd-1.19} v(nbias2)={vdd-1.19} v(xbias.nref)=0.78
-+ v(xea.tail)={vdd-0.52} v(xea.x)=0.78 v(xea.d1)=0.79
-+ v(xsu.det)={vdd-0.03} v(xsu.nthr)=0.69 v(ready)={vdd}
+.csparam ramp_end = {1u + ramp_us*1u}
+.csparam vddd_v = {vddd}
+
+
+.nodeset v(xdut.vref)=1.2 v(xdut.vcmp)=1.194 v(xdut.base)=1.037 v(xdut.sense)=1.2
++ v(xdut.c1)={vdd-1.3} v(xdut.c2)={vdd-1.3} v(xdut.ptat)={vdd-1.03} v(xdut.nbias0)={vdd-1.03}
++ v(xdut.nbias1)={vdd-1.03} v(xdut.nbias2)={vdd-1.19} v(xdut.gate)={vdd-0.87}
++ v(xdut.xbandgap.vcas)=2.13 v(xdut.xbandgap.k1)=1.16 v(xdut.xbandgap.k2)=1.16 v(xdut.xbandgap.k3)=1.17
++ v(xdut.xerror_amp.x)=0.78 v(xdut.xerror_amp.d1)=0.79 v(xdut.xerror_amp.tail)={vdd-0.45}
++ v(xdut.xbias.nref)=0.78 v(xdut.xvi_amp.load)={vdd-1.2} v(xdut.xvi_amp.nbias)=0.69
++ v(xdut.xmirror.nsense)={vdd-0.32} v(xdut.xmirror.nout)={vdd-0.32}
++ v(xdut.xstartup.det)={vdd-0.1} v(xdut.xstartup.nthr)=0.69 v(xdut.xstartup.timer)={vdd}
++ v(xdut.ready)={vdd} v(ready_out)={vddd}
 
 .control
 set num_threads=1
 
-* conducting operating point at the final supply
-op
-let vref_op = v(vref)
-let vcmp_op = v(vcmp)
-if vref_op < 1
-  echo "error: operating point not conducting"
+* The whole circuit has no DC operating point that ngspice finds by itself, so the
+* final values come from the same run: it goes on 30 us past the start-up deadline
+* and VREF and IOUT are averaged over its last 5 us.
+let tdead = ramp_end + 4u
+let tstop = ramp_end + 34u
+let tmax = (ramp_end - 1u) / 200
+if tmax > 0.2u
+  let tmax = 0.2u
 end
-echo "vref_v = $&vref_op"
-echo "vcmp_v = $&vcmp_op"
-set vref_op_v = $&vref_op
-
-* ramp
-let ramp = ramp_s
-let tstop = ramp + 30e-6
-let tmax = ramp / 200
-if tmax > 2e-6
-  let tmax = 2e-6
-end
-save v(vdda) v(vref) v(vcmp) v(base) v(ptat) v(ready) i(vinj) v(c1) v(c2) v(nbias0) v(nbias1)
-+ v(xbg.k1) v(xbg.k2) v(xbg.k3) v(xbg.e) v(xbg.e2) v(xbg.vcas) v(xsu.det) v(xsu.nthr) v(xea.tail) v(xea.x) v(xbias.nref)
+save v(vdda) v(vddd) v(iout) i(vout) v(ready_out) v(xdut.vref) v(xdut.base) v(xdut.ready)
++ v(xdut.c1) v(xdut.c2) v(xdut.ptat) v(xdut.nbias0) v(xdut.xstartup.det) v(xdut.xstartup.injs)
++ v(xdut.xbandgap.k1) v(xdut.xbandgap.k2) v(xdut.xbandgap.k3) v(xdut.xbandgap.e) v(xdut.xbandgap.e2)
++ v(xdut.xbandgap.vcas) v(xdut.xerror_amp.tail) v(xdut.xerror_amp.x)
 tran 1n $&tstop 0 $&tmax
 
-* results at the end of the run
-let vref_end = v(vref)[length(v(vref)) - 1]
-let vref_err_pct = abs(vref_end - $vref_op_v) / $vref_op_v * 100
-let inject_na = abs(i(vinj)[length(i(vinj)) - 1]) * 1e9
+* final values
+let tfin = tstop - 5u
+meas tran vref_final avg v(xdut.vref) from=$&tfin to=$&tstop
+meas tran iout_final avg i(vout) from=$&tfin to=$&tstop
+if vref_final < 1
+  echo "error: the core did not start"
+end
+echo "vref_v = $&vref_final"
+
+* VREF, IOUT and the injection left at the deadline
+meas tran vref_dead find v(xdut.vref) at=$&tdead
+meas tran iout_dead find i(vout) at=$&tdead
+meas tran vdda_dead find v(vdda) at=$&tdead
+meas tran injs_dead find v(xdut.xstartup.injs) at=$&tdead
+let vref_err_pct = abs(vref_dead - vref_final) / vref_final * 100
+let iout_err_pct = abs(iout_dead - iout_final) / abs(iout_final) * 100
+
+* injection, from the drop across the injection mirror's source resistor
+* xrio is rppd 0.5 x 100 um, at least 45.5 kohm over the corners and the temperature range, so the figure errs high.
+let inject_na = abs(vdda_dead - injs_dead) / 45.5e3 * 1e9
+
+* ready at the logic side of the level shifter, its last rise
+* With VDDA still off the level-down output is undefined; the logic is held in reset then.
+let half = vddd_v / 2
+meas tran t_ready_s when v(ready_out)=$&half rise=last
+let t_ready_us = (t_ready_s - ramp_end) * 1e6
+meas tran vref_at_ready find v(xdut.vref) at=$&t_ready_s
+let vref_at_ready_err_pct = abs(vref_at_ready - vref_final) / vref_final * 100
 
 * npn junctions: VCE, reverse VEB, reverse VCB
 let npn = vector(7)
-let npn[0] = vecmax(v(xbg.k1) - v(xbg.e))
-let npn[1] = vecmax(v(xbg.k2) - v(xbg.e2))
-let npn[2] = vecmax(v(xbg.k3) - v(xbg.e))
-let npn[3] = vecmax(v(xbg.e) - v(base))
-let npn[4] = vecmax(v(xbg.e2) - v(base))
-let npn[5] = vecmax(v(xbg.k1) - v(base))
-let npn[6] = vecmax(v(xbg.k2) - v(base))
+let npn[0] = vecmax(v(xdut.xbandgap.k1) - v(xdut.xbandgap.e))
+let npn[1] = vecmax(v(xdut.xbandgap.k2) - v(xdut.xbandgap.e2))
+let npn[2] = vecmax(v(xdut.xbandgap.k3) - v(xdut.xbandgap.e))
+let npn[3] = vecmax(v(xdut.xbandgap.e) - v(xdut.base))
+let npn[4] = vecmax(v(xdut.xbandgap.e2) - v(xdut.base))
+let npn[5] = vecmax(v(xdut.xbandgap.k1) - v(xdut.base))
+let npn[6] = vecmax(v(xdut.xbandgap.k2) - v(xdut.base))
 let npn_vmax_v = vecmax(npn)
+let npn_vce_max_v = vecmax(npn[0,2])
+let npn_veb_rev_max_v = vecmax(npn[3,4])
 
-* sg13_hv gate voltages that the netlist reaches
+* sg13_hv gate voltages that the core reaches
 let hv = vector(10)
 let hv[0] = vecmax(v(vdda))
-let hv[1] = vecmax(v(vdda) - v(xsu.det))
-let hv[2] = vecmax(v(xbg.vcas) - v(xbg.k1))
-let hv[3] = vecmax(v(xbg.vcas) - v(vref))
-let hv[4] = vecmax(abs(v(xbg.vcas) - v(c1)))
-let hv[5] = vecmax(v(xea.tail) - v(c1))
-let hv[6] = vecmax(v(vdda) - v(ptat))
-let hv[7] = vecmax(v(xea.x))
-let hv[8] = vecmax(abs(v(xea.x) - v(vref)))
-let hv[9] = vecmax(v(vdda) - v(nbias0))
+let hv[1] = vecmax(v(vdda) - v(xdut.xstartup.det))
+let hv[2] = vecmax(v(xdut.xbandgap.vcas) - v(xdut.xbandgap.k1))
+let hv[3] = vecmax(v(xdut.xbandgap.vcas) - v(xdut.vref))
+let hv[4] = vecmax(abs(v(xdut.xbandgap.vcas) - v(xdut.c1)))
+let hv[5] = vecmax(v(xdut.xerror_amp.tail) - v(xdut.c1))
+let hv[6] = vecmax(v(vdda) - v(xdut.ptat))
+let hv[7] = vecmax(v(xdut.xerror_amp.x))
+let hv[8] = vecmax(abs(v(xdut.xerror_amp.x) - v(xdut.vref)))
+let hv[9] = vecmax(v(vdda) - v(xdut.nbias0))
 let hv_vgs_max_v = vecmax(hv)
 
 echo "vref_err_pct = $&vref_err_pct"
+echo "iout_err_pct = $&iout_err_pct"
 echo "inject_na = $&inject_na"
+echo "t_ready_us = $&t_ready_us"
+echo "vref_at_ready_err_pct = $&vref_at_ready_err_pct"
 echo "npn_vmax_v = $&npn_vmax_v"
+echo "npn_vce_max_v = $&npn_vce_max_v"
+echo "npn_veb_rev_max_v = $&npn_veb_rev_max_v"
 echo "hv_vgs_max_v = $&hv_vgs_max_v"
-echo "vref_end_v = $&vref_end"
+echo "vref_dead_v = $&vref_dead"
+wrdata startup_waves.txt v(vdda) v(xdut.vref) v(xdut.base) v(xdut.ready) v(ready_out) v(xdut.xstartup.det) v(xdut.ptat) i(vout) v(xdut.xerror_amp.tail) v(xdut.xstartup.injs)
 .endc
 .end

@@ -7,6 +7,9 @@ vout iout_src 0 dc 1.5
 
 .control
 set num_threads=1
+* The whole circuit has no DC operating point that gmin or source stepping finds,
+* so each one is taken from 30 us of transient with the supplies on from t = 0.
+optran 0 0 0 100n 30u 0
 .include trim_search.inc
 
 .include sweep_temp.inc

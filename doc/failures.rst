@@ -124,3 +124,35 @@ node, and IOUT dips by 15% for about 0.3 us and recovers within 2 us (held-code
 transient at tt). With DONE raised together with the switch-off, the first cal
 run read IOUT 2.6% low half a microsecond after DONE. The logic now raises
 DONE 64 clocks (2 us) after the replica and comparator are switched off.
+
+Core start-up crawled for 20 us
+-------------------------------
+
+In the whole circuit VREF rose at about 0.03 V/us after the supply ramp, and
+ready rose within 3 to 5 us while VREF was still 40% low, so the first cal run
+searched against a wrong reference and ended at code 15 with IOUT 11.8 uA (tt).
+The error amplifier's tail comes from the PTAT current, so at start-up it slewed
+its 5.4 pF Miller capacitor with a fraction of its 1 uA. The start-up now draws
+a boost of about 3 uA from the PTAT diode while the core is off, the amplifier's
+tail is 3 uA with source resistors that keep its gain-bandwidth where it was,
+and ready waits for a timer that starts once the core conducts.
+
+Boost cut at once made the start-up relax
+-----------------------------------------
+
+With the boost switched off by the detector, VREF fell from 1.2 to 0.98 V at
+ss_cold as every bias current dropped fourfold at once, the detector fell back,
+and the start-up cycled for more than 30 us (1 us ramp). At ff_hot the release
+came while the collector nodes still sat at VDDA, the amplifier's input pair was
+off, and the run stopped with "timestep too small". The boost gate is now let
+go when the core conducts and walked down by a small sink, so the boost fades
+over a few microseconds; the detector holds while it fades, and ready follows
+a timer of about 3 us.
+
+Whole-circuit operating point
+-----------------------------
+
+With all blocks in one netlist ngspice finds no DC operating point by gmin or
+source stepping, and its transient fallback returned the zero state. The
+startup bench therefore reads its final values from the end of the same run,
+30 us after the start-up deadline.

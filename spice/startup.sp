@@ -1,25 +1,66 @@
-* bandgap start-up with injection release
+* bandgap start-up with bias boost, injection release and delayed ready
 .subckt startup vdda vss sense inject ready
 
 * threshold reference
-* The long PMOS runs with its gate at vss and sets about 0.4 uA without any bias from the core. The 2:1 mirror puts the threshold near a quarter of the PTAT copy at typical.
+* The long PMOS runs with its gate at vss and sets about 0.4 uA without any bias from the core.
 xmleak nthr vss vdda vdda sg13_hv_pmos w=0.5u l=120u
 xmthr nthr nthr vss vss sg13_hv_nmos w=2u l=4u
 
+* bias boost
+* While det is low, about 3 uA is drawn from the PTAT diode of the bias block, so the error amplifier and the other bias users run at several times their current before the core does. Starved, the amplifier slewed its Miller capacitor at 0.03 V/us.
+xmboost sense bg vss vss sg13_hv_nmos w=16u l=4u
+
+* boost fade
+* While det is low the boost gate follows nthr. Once det is high it is let go and a 50 nA sink walks it down, so the boost fades over about 2 to 4 us and the loops follow it. Cut at once, it dropped VREF by 18% at ss_cold and the detector fell back.
+xmbg bg detb nthr vss sg13_hv_nmos w=0.5u l=1u
+xmbd bg det bd vss sg13_hv_nmos w=0.5u l=1u
+xmbds bd nthr vss vss sg13_hv_nmos w=0.5u l=8u
+xcbg bg vss cap_cmim w=10u l=10u
+
+* supply monitor
+* det is held low until 0.28 of VDDA passes one VBE at about 0.4 uA: near 2.15 V at tt, 1.7 V at ff_hot and 2.6 V at ss_cold. Below that the core cannot take over once the injection stops, and on a 1 ms ramp at ff_hot the start-up cycled from 1.35 V. The divider draws 2.6 uA at 3.6 V (tt).
+xruv1 vdda uvd vss rhigh w=0.5u l=390u
+xruv2 uvd vss vss rhigh w=0.5u l=150u
+xquv uvc uvd vss vss npn13G2 Nx=1 selft=0
+xmuvp uvc vss vdda vdda sg13_hv_pmos w=0.5u l=120u
+xmuvn det uvc vss vss sg13_hv_nmos w=1u l=1u
+
 * core current against threshold
+* The sense copy also carries the boost, so a switched replica of it is added to the threshold. The replica is slightly larger than the boost, which gives the detector some hysteresis.
 xmsense det sense vdda vdda sg13_hv_pmos w=2u l=4u
-xmcmp det nthr vss vss sg13_hv_nmos w=1u l=4u
+xmcmp det nthr vss vss sg13_hv_nmos w=3u l=4u
+xmrep det nthr rsw vss sg13_hv_nmos w=17u l=4u
+xmrsw rsw detb vss vss sg13_hv_nmos w=2u l=1u
 
-* injection while det is low
-xminj inject det vdda vdda sg13_hv_pmos w=0.5u l=8u
+* base injection, about 0.8 uA while det is low
+* The source resistors of the mirror also let the testbench read the injected current from the drop across xrio.
+xmisnk pinj nthr isw vss sg13_hv_nmos w=4u l=4u
+xmisw isw detb vss vss sg13_hv_nmos w=1u l=1u
+xrip vdda pins vss rppd w=0.5u l=100u
+xmipd pinj pinj pins vdda sg13_hv_pmos w=2u l=2u
+xrio vdda injs vss rppd w=0.5u l=100u
+xmio injd pinj injs vdda sg13_hv_pmos w=2u l=2u
+xminj inject det injd vdda sg13_hv_pmos w=1u l=1u
 
-* ready buffer
+* detector inverter
 xmi1p detb det vdda vdda sg13_hv_pmos w=0.5u l=1u
 xmi1n detb det vss vss sg13_hv_nmos w=0.5u l=1u
-xmi2p ready detb vdda vdda sg13_hv_pmos w=1u l=0.5u
-xmi2n ready detb vss vss sg13_hv_nmos w=0.5u l=0.6u
+
+* ready delay
+* Once det is high, a copy of the core current charges the timer, so ready follows the release by 2 to 4 us, when the boost has faded and the loops have settled. The timer starts and is held at vss, so ready stays low at low supply.
+xmtc tcs sense vdda vdda sg13_hv_pmos w=1u l=16u
+xmtsw timer detb tcs vdda sg13_hv_pmos w=1u l=1u
+xmtrst timer detb vss vss sg13_hv_nmos w=0.5u l=1u
+xctim timer vss cap_cmim w=15u l=15u
+
+* ready buffer
+xmi2p timerb timer vdda vdda sg13_hv_pmos w=0.5u l=2u
+xmi2n timerb timer vss vss sg13_hv_nmos w=0.5u l=2u
+xmi3p ready timerb vdda vdda sg13_hv_pmos w=1u l=0.5u
+xmi3n ready timerb vss vss sg13_hv_nmos w=0.5u l=0.6u
 
 * wire load
 cwd det vss 5f
 cwi inject vss 10f
+cwt timer vss 5f
 .ends startup
