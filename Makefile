@@ -28,12 +28,12 @@ test: all
 
 # one calibration at the typical corner
 cal-tt: all
-	signoff sim $(SIGNOFF_CONFIG) cal --corner tt
+	signoff sim $(SIGNOFF_CONFIG) cal --corner tt --samples 0
 
 # cases outside CI: the supply crossings of the level shifters
 crossings: all
 	signoff sim $(SIGNOFF_CONFIG) comparator --corner ss_cold --at vdd=3.6 | tee build/crossing_comparator_ss_cold_3v6.log
-	signoff sim $(SIGNOFF_CONFIG) cal --corner ss_cold --at vdd=3.6 | tee build/crossing_cal_ss_cold_3v6.log
+	signoff sim $(SIGNOFF_CONFIG) cal --corner ss_cold --at vdd=3.6 --samples 0 | tee build/crossing_cal_ss_cold_3v6.log
 	signoff sim $(SIGNOFF_CONFIG) comparator --corner ff_hot --at vdd=3.0 | tee build/crossing_comparator_ff_hot_3v0.log
 
 signoff: all

@@ -2,20 +2,24 @@ PYRCAL output current under 50 mV of supply ripple at 1 MHz
 
 .include held_code.inc
 
-vdda_source vdda_src 0 dc {vdd} sin({vdd} 0 1meg)
-vout iout_src 0 dc 1.5
+* VDDA powers up in 1 us; the ripple in series starts at 30 us.
+vdda_source vdda_src ripple dc {vdd} pwl(0 0 1u {vdd})
+vripple ripple 0 dc 0 sin(0 0.05 1meg 30u)
+vout iout_src 0 dc 1.5 pwl(0 0 1u 1.5)
 
 .control
 set num_threads=1
-* The whole circuit has no DC operating point that gmin or source stepping finds,
-* so each one is taken from 30 us of transient with the supplies on from t = 0.
-optran 0 0 0 100n 30u 0
+set t_step = 10n
+set t_settle = 20u
+set t_max = 50n
+save i(vout) v(rext) v(xdut.vcmp)
 .include trim_search.inc
 
-* ripple on VDDA from the held operating point
-alter @vdda_source[sin] = [ $&vdda_v 0.05 1meg 0 0 0 ]
+* ripple from the held code, read over three periods from 32 us
 save i(vout) v(vdda)
-tran 2n 5u 0 5n
+tran 2n 35u 0 5n uic
+let ripple_from = 32u
+let ripple_to = 35u
 .include measure_ripple.inc
 
 echo "ripple_pct = $&ripple_pct"

@@ -2,14 +2,18 @@ PYRCAL output current over temperature with the code held
 
 .include held_code.inc
 
-vdda_source vdda_src 0 dc {vdd}
-vout iout_src 0 dc 1.5
+* Every run powers up from zero: VDDA and the output rise in 1 us.
+vdda_source vdda_src 0 dc {vdd} pwl(0 0 1u {vdd})
+vout iout_src 0 dc 1.5 pwl(0 0 1u 1.5)
 
 .control
 set num_threads=1
-* The whole circuit has no DC operating point that gmin or source stepping finds,
-* so each one is taken from 30 us of transient with the supplies on from t = 0.
-optran 0 0 0 100n 30u 0
+* a point is read 18 to 20 us after the start, when IOUT has settled to 0.01%
+set t_step = 10n
+set t_settle = 20u
+set t_max = 50n
+set t_from = 18u
+save i(vout) v(rext) v(xdut.vcmp)
 .include trim_search.inc
 
 .include sweep_temp.inc

@@ -149,6 +149,19 @@ go when the core conducts and walked down by a small sink, so the boost fades
 over a few microseconds; the detector holds while it fades, and ready follows
 a timer of about 3 us.
 
+Start-up cycled at low supply on a slow ramp
+--------------------------------------------
+
+On the 1 ms ramp at ff_hot the detector released at VDDA = 1.35 V, where the
+collector nodes sat at VDDA and the amplifier could not take over. The core
+fell back, the start-up injected again, and it cycled with a period of about
+9 us until the run stopped with "timestep too small" at an npn13G2 near
+1.5 V. A looser reltol only moved the stop and broke the other runs. A supply
+monitor now holds the detector low until 0.28 of VDDA passes one VBE (about
+1.7 V at ff_hot, 2.15 V at tt, 2.6 V at ss_cold), above which the core takes
+over; a downward ramp at ff_hot showed that, once running, it holds VREF to
+1.9 V.
+
 Whole-circuit operating point
 -----------------------------
 

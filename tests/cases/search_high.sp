@@ -4,6 +4,9 @@ Trim search on a falling stand-in that stays above VCMP
 .include search_fixture.inc
 .control
 set num_threads=1
+set t_step = 1n
+set t_settle = 10n
+set t_max = 1n
 .include ../../bench/trim_search.inc
 echo "code = $&code"
 .endc

@@ -11,6 +11,9 @@ vrep_en rep_en 0 dc 0
 rext rext 0 1k
 .control
 set num_threads=1
+set t_step = 1n
+set t_settle = 10n
+set t_max = 1n
 .include ../../bench/trim_search.inc
 echo "code = $&code"
 .endc

@@ -5,6 +5,10 @@ vout a b dc 0
 r1 b 0 10k tc1=-100e-6
 .control
 set num_threads=1
+set t_step = 1n
+set t_settle = 10n
+set t_max = 1n
+set t_from = 5n
 .include ../../bench/sweep_temp.inc
 .include ../../bench/measure_tc.inc
 echo "tc_ppm = $&tc_ppm"
