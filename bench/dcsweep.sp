@@ -4,10 +4,10 @@ PYRCAL line regulation and output compliance at code 32
 
 * Both sweeps are slow ramps in one transient, since DC sweeps of the whole
 * self-biased circuit lose the operating point. The circuit powers up from zero
-* in 1 us and settles; VDDA ramps first with the output at 1.5 V, then the
+* between 1 and 11 us and settles; VDDA ramps first with the output at 1.5 V, then the
 * output ramps at the corner supply.
-vdda_source vdda_src 0 pwl(0 0 1u 2.95 20u 2.95 60u 3.65 62u {vdd})
-vout iout_src 0 pwl(0 0 1u 1.5 65u 1.5 66u 0.45 70u 0.45 110u {vdd - 0.75})
+vdda_source vdda_src 0 pwl(0 0 1u 0 11u 2.95 20u 2.95 60u 3.65 62u {vdd})
+vout iout_src 0 pwl(0 0 1u 0 11u 1.5 65u 1.5 66u 0.45 70u 0.45 110u {vdd - 0.75})
 
 .control
 set num_threads=1

@@ -8,7 +8,8 @@
 * VDDA comes from the bench, as vdda_source at node vdda_src
 rdda vdda_src vdda 1
 cdda vdda 0 100p
-vddd_source vddd 0 dc {vddd}
+* VDDD rises in 0.5 us and VDDA after it, as in the start-up bench
+vddd_source vddd 0 dc {vddd} pwl(0 0 0.5u {vddd})
 
 * tie-offs at the logic pins, reset code 100000, replica off
 vtrim0 trim0 0 dc 0
@@ -28,7 +29,8 @@ rout iout_src iout 10
 rext rext 0 120k
 cpad rext 0 2p
 
-.nodeset v(xdut.vref)=1.2 v(xdut.vcmp)=1.194 v(xdut.base)=1.04 v(xdut.sense)=1.2
+* no nodesets: the benches start from zero with uic, where a nodeset would
+* become an inconsistent initial state
 
 xdut vdda vddd 0 iout rext trim0 trim1 trim2 trim3 trim4 trim5
 + rep_en cmp_en strobe ready cmp pyrcal_analog

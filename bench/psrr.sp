@@ -2,22 +2,22 @@ PYRCAL output current under 50 mV of supply ripple at 1 MHz
 
 .include held_code.inc
 
-* VDDA powers up in 1 us; the ripple in series starts at 30 us.
-vdda_source vdda_src ripple dc {vdd} pwl(0 0 1u {vdd})
+* VDDA powers up from 1 to 11 us; the ripple in series starts at 30 us.
+vdda_source vdda_src ripple dc {vdd} pwl(0 0 1u 0 11u {vdd})
 vripple ripple 0 dc 0 sin(0 0.05 1meg 30u)
-vout iout_src 0 dc 1.5 pwl(0 0 1u 1.5)
+vout iout_src 0 dc 1.5 pwl(0 0 1u 0 11u 1.5)
 
 .control
 set num_threads=1
 set t_step = 10n
-set t_settle = 20u
+set t_settle = 25u
 set t_max = 50n
 save i(vout) v(rext) v(xdut.vcmp)
 .include trim_search.inc
 
 * ripple from the held code, read over three periods from 32 us
 save i(vout) v(vdda)
-tran 2n 35u 0 5n uic
+tran 10n 35u 0 5n uic
 let ripple_from = 32u
 let ripple_to = 35u
 .include measure_ripple.inc

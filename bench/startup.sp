@@ -62,6 +62,7 @@ save v(vdda) v(vddd) v(iout) i(vout) v(ready_out) v(xdut.vref) v(xdut.base) v(xd
 + v(xdut.c1) v(xdut.c2) v(xdut.ptat) v(xdut.nbias0) v(xdut.xstartup.det) v(xdut.xstartup.injs)
 + v(xdut.xbandgap.k1) v(xdut.xbandgap.k2) v(xdut.xbandgap.k3) v(xdut.xbandgap.e) v(xdut.xbandgap.e2)
 + v(xdut.xbandgap.vcas) v(xdut.xerror_amp.tail) v(xdut.xerror_amp.x)
++ v(xdut.xstartup.uvcol) v(xdut.xstartup.uvd) v(xdut.xstartup.uve)
 tran 1n $&tstop 0 $&tmax
 
 * final values
@@ -93,8 +94,8 @@ let t_ready_us = (t_ready_s - ramp_end) * 1e6
 meas tran vref_at_ready find v(xdut.vref) at=$&t_ready_s
 let vref_at_ready_err_pct = abs(vref_at_ready - vref_final) / vref_final * 100
 
-* npn junctions: VCE, reverse VEB, reverse VCB
-let npn = vector(7)
+* npn junctions: VCE, reverse VEB, reverse VCB, the bandgap's and then the supply monitor's
+let npn = vector(10)
 let npn[0] = vecmax(v(xdut.xbandgap.k1) - v(xdut.xbandgap.e))
 let npn[1] = vecmax(v(xdut.xbandgap.k2) - v(xdut.xbandgap.e2))
 let npn[2] = vecmax(v(xdut.xbandgap.k3) - v(xdut.xbandgap.e))
@@ -102,9 +103,21 @@ let npn[3] = vecmax(v(xdut.xbandgap.e) - v(xdut.base))
 let npn[4] = vecmax(v(xdut.xbandgap.e2) - v(xdut.base))
 let npn[5] = vecmax(v(xdut.xbandgap.k1) - v(xdut.base))
 let npn[6] = vecmax(v(xdut.xbandgap.k2) - v(xdut.base))
+let npn[7] = vecmax(v(xdut.xstartup.uvcol) - v(xdut.xstartup.uve))
+let npn[8] = vecmax(v(xdut.xstartup.uve) - v(xdut.xstartup.uvd))
+let npn[9] = vecmax(v(xdut.xstartup.uvcol) - v(xdut.xstartup.uvd))
 let npn_vmax_v = vecmax(npn)
-let npn_vce_max_v = vecmax(npn[0,2])
-let npn_veb_rev_max_v = vecmax(npn[3,4])
+let vce = vector(4)
+let vce[0] = npn[0]
+let vce[1] = npn[1]
+let vce[2] = npn[2]
+let vce[3] = npn[7]
+let npn_vce_max_v = vecmax(vce)
+let veb = vector(3)
+let veb[0] = npn[3]
+let veb[1] = npn[4]
+let veb[2] = npn[8]
+let npn_veb_rev_max_v = vecmax(veb)
 
 * sg13_hv gate voltages that the core reaches
 let hv = vector(10)

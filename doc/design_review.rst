@@ -80,19 +80,23 @@ today. "Not yet" names the part of the work that will cover it.
        planted fault on a sampled row reruns 33 cal runs.
      - CI time
      - The startup bench is analog only with the clock still. Only cal runs
-       the logic, the other benches find the code by a DC trim search. Faults
-       sit on short rows.
+       the logic; the other benches find the code by the same search made of
+       short power-up transients with each trial code held. Faults sit on
+       short rows.
      - CI time printed by ``.ci/run``
    * - 9
      - Accuracy, tempco and ripple are bound to extracted transistors, but
        every bench simulates schematics, so a drift moved by wiring in the
        core or the resistor chain would pass unseen.
      - blocks release
-     - The three rows stay on the pending list until the bandgap core and the
-       sense resistor are drawn and their extracted netlists are in the cal,
-       tempco and psrr decks.
-     - ``signoff/pending`` rows for accuracy, tempco and ripple; layout: not
-       yet
+     - The figures of the three rows are marked as schematic figures in the
+       README, and the release stays open on the ``layout`` entry of
+       ``signoff/pending`` until the bandgap core and the sense resistor are
+       drawn, with kind analog configurations, and their extracted netlists
+       are in the cal, tempco and psrr decks. Should a row fail, it is listed
+       by its own key.
+     - ``layout`` entry of ``signoff/pending``; extracted decks: not yet
+       (layout)
    * - 10
      - VDDA and VDDD are independent, but the corners move them together. A
        level-up is weakest at ss, -40 C, VDDA 3.6 V and VDDD 1.08 V, where its

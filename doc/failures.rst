@@ -157,15 +157,82 @@ collector nodes sat at VDDA and the amplifier could not take over. The core
 fell back, the start-up injected again, and it cycled with a period of about
 9 us until the run stopped with "timestep too small" at an npn13G2 near
 1.5 V. A looser reltol only moved the stop and broke the other runs. A supply
-monitor now holds the detector low until 0.28 of VDDA passes one VBE (about
-1.7 V at ff_hot, 2.15 V at tt, 2.6 V at ss_cold), above which the core takes
-over; a downward ramp at ff_hot showed that, once running, it holds VREF to
-1.9 V.
+monitor now holds the detector low until 0.32 of VDDA drives an npn with a
+200 kohm emitter resistor to the threshold current: about 1.5 V at ff_hot,
+2.0 V at tt and 2.6 V at ss_cold in block runs, above which the core takes
+over. A downward ramp at ff_hot showed that, once running, the core holds VREF
+down to 1.9 V.
+
+Supply monitor npn saturated
+----------------------------
+
+The first supply monitor drove its npn's base from the divider with only a
+0.4 uA pull-up on the collector, so above the threshold the npn sat deep in
+saturation; on the line sweep at ss_cold the run stopped with "timestep too
+small" at that npn. The npn now has an emitter resistor, a PMOS mirror as its
+load and a cascode whose gate sits at 0.6 of VDDA, which keeps its collector
+above its base.
+
+Detector threshold rose with the supply
+---------------------------------------
+
+The detector's threshold comes from a long PMOS with its gate at VSS, so it
+grows with VDDA. On the line sweep at ss_cold, above 3.3 V it reached the core
+current, det fell, ready dropped and the start-up injected again. The
+threshold was halved (about 40% of the core current at tt), and the supply
+monitor got hysteresis so that it releases cleanly on a slow ramp.
 
 Whole-circuit operating point
 -----------------------------
 
 With all blocks in one netlist ngspice finds no DC operating point by gmin or
-source stepping, and its transient fallback returned the zero state. The
-startup bench therefore reads its final values from the end of the same run,
-30 us after the start-up deadline.
+source stepping. Its transient fallback returned the zero state in the startup
+bench, and after the start-up gained its boost it failed outright in the
+tempco and psrr benches. The startup bench therefore reads its final values
+from the end of the same run, 30 us after the start-up deadline, and the
+held-code benches (tempco, psrr, dcsweep) power the circuit up from zero with
+``uic`` for every trial code and temperature.
+
+Nodesets became initial conditions
+----------------------------------
+
+The held-code benches kept their nodesets on VREF and the npn bases when they
+moved to ``uic``. The runs then started with 1.04 V on the bases and every
+other node at zero, and some of them stopped at t = 0 with "timestep too
+small". The nodesets were removed from those benches.
+
+Power-up transients stopped at a bandgap npn
+--------------------------------------------
+
+The tempco bench at tt stopped with "timestep too small" at a bandgap npn in
+three of its 27 power-ups, at different points of the VDDA ramp (0.9 V,
+2.7 V and 3.3 V). The stops are repeatable run for run, but they depend on the
+analyses run before in the same deck: 20 C alone stopped at 9.07 us (VDDA
+2.7 V, as the detector snaps high), while 20 C after the trim search ran
+through. A 50 fF capacitor on the detector node cleared the tt sweep, but a
+150 fF one failed at three other points, so it was not kept. A largest step of
+20 ns instead of 50 ns, trap integration and a larger gmin each cleared the
+20 C case, the last one by moving IOUT by 0.24%, while maxord = 2 and 60
+Newton iterations a time point did not. With 200 Newton iterations a time
+point (``itl4=200``, in the options of the project's configuration) the tt and
+ss_cold sweeps ran through, but the ff_hot sweep still stopped in five of 27
+power-ups, and in seven of 27 when each power-up started from a reset circuit.
+
+Start-up fell back at ff below room temperature
+-----------------------------------------------
+
+The stops at ff_hot were not numerical alone. At ff and 0 C, on the 10 us
+ramp, det rose at VDDA 2.6 V with VREF at 0.85 V: the core ran at about 40% of
+its current, its collectors still near VDDA, where the error amplifier's PMOS
+pair is out of its input range. Once the injection stopped the core fell back
+(VREF down to 0.62 V), det fell, and the injection came back as a step, where
+ngspice stopped. A 0.2 uA floor current in the PTAT diode did not keep the
+core up. The injection now takes its gate from the boost gate, so it fades
+with the boost instead of stopping. In the same case the core still falls back
+once and starts on the second try at VDDA 3.5 V, reaching 1.1955 V, and the run
+goes through. The ready timer reached 0.70 V of its 1.37 V threshold during the
+first try and was reset with det, so ready stayed low and rose at 12.5 us with
+VREF 0.2% from its final value. The early release itself is still open: the detector's
+threshold follows a long PMOS with its gate at VSS, not the core's current,
+and a release that waits for the collectors to drop would remove the second
+try.

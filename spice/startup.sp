@@ -11,36 +11,45 @@ xmthr nthr nthr vss vss sg13_hv_nmos w=2u l=4u
 xmboost sense bg vss vss sg13_hv_nmos w=16u l=4u
 
 * boost fade
-* While det is low the boost gate follows nthr. Once det is high it is let go and a 50 nA sink walks it down, so the boost fades over about 2 to 4 us and the loops follow it. Cut at once, it dropped VREF by 18% at ss_cold and the detector fell back.
+* While det is low the boost gate follows nthr. Once det is high it is let go and a 50 nA sink walks it down, so the boost and the base injection fade over about 2 to 4 us and the loops follow them. Cut at once, it dropped VREF by 18% at ss_cold and the detector fell back.
 xmbg bg detb nthr vss sg13_hv_nmos w=0.5u l=1u
 xmbd bg det bd vss sg13_hv_nmos w=0.5u l=1u
 xmbds bd nthr vss vss sg13_hv_nmos w=0.5u l=8u
 xcbg bg vss cap_cmim w=10u l=10u
 
 * supply monitor
-* det is held low until 0.28 of VDDA passes one VBE at about 0.4 uA: near 2.15 V at tt, 1.7 V at ff_hot and 2.6 V at ss_cold. Below that the core cannot take over once the injection stops, and on a 1 ms ramp at ff_hot the start-up cycled from 1.35 V. The divider draws 2.6 uA at 3.6 V (tt).
-xruv1 vdda uvd vss rhigh w=0.5u l=390u
-xruv2 uvd vss vss rhigh w=0.5u l=150u
-xquv uvc uvd vss vss npn13G2 Nx=1 selft=0
-xmuvp uvc vss vdda vdda sg13_hv_pmos w=0.5u l=120u
-xmuvn det uvc vss vss sg13_hv_nmos w=1u l=1u
+* det is held low until 0.32 of VDDA drives the npn to the threshold current against its 200 kohm emitter resistor: near 2.0 V at tt, 1.5 V at ff_hot and 2.6 V at ss_cold (block runs). Below that the core cannot take over once the injection stops, and on a 1 ms ramp at ff_hot the start-up cycled from 1.35 V. The emitter resistor keeps the npn out of saturation and its current near 2 uA at 3.6 V; the cascode, its gate at 0.6 of VDDA, keeps VCE near 0.7 V.
+xruv1 vdda uva vss rhigh w=0.5u l=216u
+xruv2 uva uvd vss rhigh w=0.5u l=151u
+xruv3 uvd vss vss rhigh w=0.5u l=173u
+xmuvc uvk uva uvcol vss sg13_hv_nmos w=1u l=1u
+xquv uvcol uvd uve vss npn13G2 Nx=1 selft=0
+xruve uve vss vss rhigh w=0.5u l=80u
+xmuvd uvk uvk vdda vdda sg13_hv_pmos w=1u l=4u
+xmuvm uvc uvk vdda vdda sg13_hv_pmos w=1u l=4u
+xmuvs uvc nthr vss vss sg13_hv_nmos w=2u l=4u
+xmuvip uvb uvc vdda vdda sg13_hv_pmos w=0.5u l=1u
+xmuvin uvb uvc vss vss sg13_hv_nmos w=0.5u l=1u
+xmuvn det uvb vss vss sg13_hv_nmos w=1u l=1u
+* hysteresis: once the supply is good, a second leaker helps the npn hold uvc high, which lowers the threshold by about 60 mV and makes the release clean on a slow ramp
+xmuvh uvc uvb vdda vdda sg13_hv_pmos w=0.5u l=120u
 
 * core current against threshold
 * The sense copy also carries the boost, so a switched replica of it is added to the threshold. The replica is slightly larger than the boost, which gives the detector some hysteresis.
 xmsense det sense vdda vdda sg13_hv_pmos w=2u l=4u
-xmcmp det nthr vss vss sg13_hv_nmos w=3u l=4u
+* Half the threshold current: at ss_cold and VDDA 3.4 V a 1.5x threshold reached the core current and dropped ready.
+xmcmp det nthr vss vss sg13_hv_nmos w=1u l=4u
 xmrep det nthr rsw vss sg13_hv_nmos w=17u l=4u
 xmrsw rsw detb vss vss sg13_hv_nmos w=2u l=1u
 
-* base injection, about 0.8 uA while det is low
+* base injection, about 0.8 uA while det is low, faded with the boost
+* The injection sink takes its gate from bg, so once det is high the injection fades with the boost instead of stopping. At ff and 0 C on a 10 us ramp det rises at VREF 0.85 V and VDDA 2.6 V, with the collectors still near VDDA, where the error amplifier's PMOS pair is out of its input range, and the core falls back; cut at once, the injection then came back as a step and the run stopped with "timestep too small". Faded, it still falls back once and starts on the second try near 3.5 V (see doc/failures.rst). Once bg is below threshold the injection is subthreshold leakage.
 * The source resistors of the mirror also let the testbench read the injected current from the drop across xrio.
-xmisnk pinj nthr isw vss sg13_hv_nmos w=4u l=4u
-xmisw isw detb vss vss sg13_hv_nmos w=1u l=1u
+xmisnk pinj bg vss vss sg13_hv_nmos w=4u l=4u
 xrip vdda pins vss rppd w=0.5u l=100u
 xmipd pinj pinj pins vdda sg13_hv_pmos w=2u l=2u
 xrio vdda injs vss rppd w=0.5u l=100u
-xmio injd pinj injs vdda sg13_hv_pmos w=2u l=2u
-xminj inject det injd vdda sg13_hv_pmos w=1u l=1u
+xmio inject pinj injs vdda sg13_hv_pmos w=2u l=2u
 
 * detector inverter
 xmi1p detb det vdda vdda sg13_hv_pmos w=0.5u l=1u
