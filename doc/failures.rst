@@ -236,3 +236,10 @@ VREF 0.2% from its final value. The early release itself is still open: the dete
 threshold follows a long PMOS with its gate at VSS, not the core's current,
 and a release that waits for the collectors to drop would remove the second
 try.
+
+With the injection faded and 200 Newton iterations, the tt sweep still stopped
+once, at 70 C and VDDA 0.7 V, where the threshold reference's diode node
+(nthr) sat a few mV below VSS. Every node now has 1e14 ohm to ground
+(``rshunt``, 36 fA at 3.6 V) in the project's options. With the code held, the
+27 power-ups of the sweep then ran through at each of the three corners, where
+a tighter abstol failed in two of 24 and IOUT moved by less than 0.001%.
