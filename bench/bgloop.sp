@@ -56,7 +56,16 @@ let tph = 180 / pi * cph(t)
 meas ac loop_gain_db find tdb at=10
 meas ac ugf_hz when tdb=0
 meas ac phase_ugf_deg find tph at=ugf_hz
-let pm_deg = 180 + phase_ugf_deg
-echo "pm_deg = $&pm_deg"
+* The margin is read only for a loop that feeds back negatively at low
+* frequency, where the phase of T starts within 90 degrees of zero; a loop
+* whose phase starts near 180 degrees has no phase margin to read.
+let phase_low_deg = tph[0]
+echo "phase_low_deg = $&phase_low_deg"
+if abs(phase_low_deg) lt 90
+  let pm_deg = 180 + phase_ugf_deg
+  echo "pm_deg = $&pm_deg"
+else
+  echo "error: loop gain phase at the lowest frequency is not near zero"
+end
 .endc
 .end

@@ -241,5 +241,20 @@ With the injection faded and 200 Newton iterations, the tt sweep still stopped
 once, at 70 C and VDDA 0.7 V, where the threshold reference's diode node
 (nthr) sat a few mV below VSS. Every node now has 1e14 ohm to ground
 (``rshunt``, 36 fA at 3.6 V) in the project's options. With the code held, the
-27 power-ups of the sweep then ran through at each of the three corners, where
-a tighter abstol failed in two of 24 and IOUT moved by less than 0.001%.
+27 power-ups of the sweep then ran through at each of the three corners, and
+IOUT moved by less than 0.001%. A tighter abstol (1e-13) in its place stopped
+once in each of the ss_cold and ff_hot sweeps.
+
+Bandgap loop margin read from a loop that starts at 180 degrees
+---------------------------------------------------------------
+
+In the whole CI run the bgloop bench reported a phase margin of 289.8 degrees
+at ss_cold, and the row passed. There the operating point comes only from
+ngspice's transient fallback; VREF (1.2046 V), the collectors (1.665 V) and
+the start-up (det high, boost off) look right in both copies, but the loop
+gain starts at +179 degrees at 10 Hz (55.9 dB) where tt starts at -11.6
+degrees (82.4 dB). The bench now reads a margin only when the phase at the
+lowest frequency is within 90 degrees of zero and otherwise fails, so the row
+at ss_cold is on the pending list with these figures. The cause is not found
+yet; the same bench gave 47.1 degrees at ss_cold before the start-up gained
+its supply monitor cascode and the faded injection.
