@@ -107,5 +107,7 @@ today. "Not yet" names the part of the work that will cover it.
        checks a trim-line level-up, also runs at VDDA 3.0 and 3.6 V at every
        corner. The cal bench is run at the ss_cold crossing by ``make
        crossings``.
-     - project row ``level_shift`` on the comparator bench; ``make
-       crossings``
+     - project row ``level_shift`` and the comparator rows at VDDA 3.0, 3.3
+       and 3.6 V at every corner (CI); the cal crossing at ss_cold, VDDA
+       3.6 V, VDDD 1.08 V ended at code 24 with DONE high and 10.137 uA
+       (the cal line of ``make crossings``, run once, outside CI)

@@ -248,7 +248,7 @@ once in each of the ss_cold and ff_hot sweeps.
 Bandgap loop margin read from a loop that starts at 180 degrees
 ---------------------------------------------------------------
 
-In the whole CI run the bgloop bench reported a phase margin of 289.8 degrees
+In the CI run of commit b3d451a the bgloop bench reported a phase margin of 289.8 degrees
 at ss_cold, and the row passed. There the operating point comes only from
 ngspice's transient fallback; VREF (1.2046 V), the collectors (1.665 V) and
 the start-up (det high, boost off) look right in both copies, but the loop
@@ -256,5 +256,7 @@ gain starts at +179 degrees at 10 Hz (55.9 dB) where tt starts at -11.6
 degrees (82.4 dB). The bench now reads a margin only when the phase at the
 lowest frequency is within 90 degrees of zero and otherwise fails, so the row
 at ss_cold is on the pending list with these figures. The cause is not found
-yet; the same bench gave 47.1 degrees at ss_cold before the start-up gained
-its supply monitor cascode and the faded injection.
+yet: at that operating point the amplifier's tail keeps 0.41 V across it
+(0.45 V at tt), so its input pair is not starved. The same bench gave 47.1
+degrees at ss_cold before the start-up gained its supply monitor cascode and
+the faded injection.

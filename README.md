@@ -39,7 +39,46 @@ does not move with the code.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the whole CI run of commit f8591f9 (`.ci/run` on a
+clean clone, `signoff run signoff/pyrcal.toml`, SIGNOFF OPEN), simulated on
+schematics: no block is drawn yet, so no figure is extracted, and accuracy,
+tempco and ripple, which the specification binds to extracted transistors,
+stay open on the `layout` entry of `signoff/pending`. Where is the corner of
+the worst figure; accuracy and the reported spread are over ten mismatch
+samples at each of tt, ss_cold and ff_hot.
+
+| row | limit | figure (worst) | where | netlist |
+|---|---|---|---|---|
+| function_typ | 9.6 to 10.4 uA | 10.036 uA | tt | schematic |
+| function | 9.6 to 10.4 uA | 10.129 uA (9.952 to 10.129) | ss_cold | schematic |
+| accuracy | 9.6 to 10.4 uA | 9.857 uA (9.857 to 10.127) | ff_hot sample 8 | schematic |
+| precal_spread | reported | 9.086 to 10.793 uA | all samples | schematic |
+| tempco | at most 120 ppm/K | 25.8 ppm/K (20.4 tt, 23.8 ff_hot) | ss_cold | schematic |
+| tempco_stretch | at most 50 ppm/K | 25.8 ppm/K | ss_cold | schematic |
+| ripple | at most 1 % | 0.597 % | ff_hot | schematic |
+| line_regulation | at most 0.5 %/V | 0.270 %/V | ff_hot | schematic |
+| compliance | at most 0.5 % | 0.0068 % | ff_hot | schematic |
+| settling | at most 25 us | 20.0 us | ss_cold | schematic |
+| power | at most 400 uW | 182.0 uW | tt | schematic |
+| model_agreement | at most 1 % | not built (pending) | | model |
+| bandgap_loop | at least 45 deg | 72.4 deg (75.9 ff_hot); ss_cold not read (pending) | tt | schematic |
+| vi_loop | at least 45 deg | 65.0 deg (68.3 tt, 70.4 ss_cold) | ff_hot | schematic |
+| startup | at most 1 % | 0.025 % | ss_cold, 1 us ramp | schematic |
+| startup_release | at most 100 nA | 2.07 nA | ss_cold, 1 us ramp | schematic |
+| npn_junctions | at most 1.5 V | 0.873 V | ss_cold, 1 us ramp | schematic |
+| trim_gates | at most 0.5 % | 0.432 % | ff_hot | schematic |
+| logic_bench | 0 failures | not built (pending) | | |
+| logic_reset | 0 unknowns | not built (pending) | | |
+| flow_setup, flow_hold, flow_route | slack at least 0 ns, 0 violations | not built (pending) | | |
+| comparator_decisions (project) | 0 wrong | 0 | every corner, VDDA 3.0/3.3/3.6 V | schematic |
+| comparator_time (project) | at most 31.25 ns | 2.41 ns | ss_cold, VDDA 3.0 V | schematic |
+| comparator_off (project) | at most 10 nA | 0.571 nA | ff_hot, VDDA 3.6 V | schematic |
+| level_shift (project) | 0 failures | 0 | every corner, VDDA 3.0/3.3/3.6 V | schematic |
+
+The cal bench at tt converges to code 32 (100000) with DONE high, IOUT
+10.036 uA at 1.5 V, DONE 18.6 us after the end of the 10 us supply ramp, and
+182 uW. At ss_cold it ends at code 24
+and 10.129 uA, at ff_hot at code 41 and 9.952 uA.
 
 ## Blocks and ports
 
@@ -85,11 +124,15 @@ On a fresh machine, the calibration bench at the typical corner and the tests:
 `.ci/run` installs what is missing, builds everything (`make`), runs the tests
 and then `signoff run signoff/pyrcal.toml` over every bench and corner.
 
-CAL_TIME
+One cal run at tt took about 15 minutes of one core in the CI run of commit
+f8591f9, where it shared the 8 cores with seven other runs.
 
 Other make targets: `make crossings` runs the level-shifter supply crossings
 outside CI (ss_cold at VDDA 3.6 V for the comparator and cal benches, ff_hot at
-3.0 V for the comparator), and `make signoff` runs the whole sign-off.
+3.0 V for the comparator), and `make signoff` runs the whole sign-off. The
+cal crossing (ss_cold, VDDA 3.6 V, VDDD 1.08 V; `signoff sim` of commit
+f8591f9, schematic) ended at code 24, as at VDDA 3.0 V, with DONE high,
+10.137 uA and DONE 19.5 us after the ramp. The comparator crossings are in CI.
 
 ## Documents
 
