@@ -3,29 +3,33 @@ PYRCAL bandgap loop gain through the error amplifier
 * Middlebrook double injection at the amplifier output. Copy 1 takes the
 * voltage injection and copy 2 the current injection, so one AC run gives both.
 
+* Each copy has its own 10 ohm supply: sharing one, the amplifier output of
+* copy 1, driven by the injection, moved the supply of copy 2 and the two
+* measurements mixed (at ss_cold the loop gain read +179 degrees).
 vsup vsrc 0 dc {vdd}
-rsup vsrc vdda 10
+rsup1 vsrc vdda1 10
+rsup2 vsrc vdda2 10
 
 * copy 1, voltage injection
-xbg1 vdda 0 base1 c11 c21 vref1 vcmp1 ptat1 bandgap
-xea1 vdda 0 c11 c21 out1 nbias01 error_amp
-xbias1 vdda 0 ptat1 nbias01 nbias11 nbias21 nbias31 bias
-xsu1 vdda 0 ptat1 base1 ready1 startup
+xbg1 vdda1 0 base1 c11 c21 vref1 vcmp1 ptat1 bandgap
+xea1 vdda1 0 c11 c21 out1 nbias01 error_amp
+xbias1 vdda1 0 ptat1 nbias01 nbias11 nbias21 nbias31 bias
+xsu1 vdda1 0 ptat1 base1 ready1 startup
 vinj vref1 out1 dc 0 ac 1
-xvibias1 nbias11 nbias11 vdda vdda sg13_hv_pmos w=2u l=4u
-xmirbias1 nbias21 nbias21 vdda vdda sg13_hv_pmos w=2u l=4u
+xvibias1 nbias11 nbias11 vdda1 vdda1 sg13_hv_pmos w=2u l=4u
+xmirbias1 nbias21 nbias21 vdda1 vdda1 sg13_hv_pmos w=2u l=4u
 xvrefload1 0 vref1 0 0 sg13_hv_nmos w=10u l=10u
 xvcmpload1 0 vcmp1 0 0 sg13_hv_nmos w=10u l=10u
 
 * copy 2, current injection
-xbg2 vdda 0 base2 c12 c22 vref2 vcmp2 ptat2 bandgap
-xea2 vdda 0 c12 c22 out2 nbias02 error_amp
-xbias2 vdda 0 ptat2 nbias02 nbias12 nbias22 nbias32 bias
-xsu2 vdda 0 ptat2 base2 ready2 startup
+xbg2 vdda2 0 base2 c12 c22 vref2 vcmp2 ptat2 bandgap
+xea2 vdda2 0 c12 c22 out2 nbias02 error_amp
+xbias2 vdda2 0 ptat2 nbias02 nbias12 nbias22 nbias32 bias
+xsu2 vdda2 0 ptat2 base2 ready2 startup
 vmeas out2 vref2 dc 0
 iinj 0 vref2 dc 0 ac 1
-xvibias2 nbias12 nbias12 vdda vdda sg13_hv_pmos w=2u l=4u
-xmirbias2 nbias22 nbias22 vdda vdda sg13_hv_pmos w=2u l=4u
+xvibias2 nbias12 nbias12 vdda2 vdda2 sg13_hv_pmos w=2u l=4u
+xmirbias2 nbias22 nbias22 vdda2 vdda2 sg13_hv_pmos w=2u l=4u
 xvrefload2 0 vref2 0 0 sg13_hv_nmos w=10u l=10u
 xvcmpload2 0 vcmp2 0 0 sg13_hv_nmos w=10u l=10u
 
@@ -50,22 +54,6 @@ end
 ac dec 40 10 1g
 let tv = -v(out1) / v(vref1)
 let ti = -i(vmeas) / (1 + i(vmeas))
-let t = (tv * ti - 1) / (tv + ti + 2)
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-meas ac loop_gain_db find tdb at=10
-meas ac ugf_hz when tdb=0
-meas ac phase_ugf_deg find tph at=ugf_hz
-* The margin is read only for a loop that feeds back negatively at low
-* frequency, where the phase of T starts within 90 degrees of zero; a loop
-* whose phase starts near 180 degrees has no phase margin to read.
-let phase_low_deg = tph[0]
-echo "phase_low_deg = $&phase_low_deg"
-if abs(phase_low_deg) lt 90
-  let pm_deg = 180 + phase_ugf_deg
-  echo "pm_deg = $&pm_deg"
-else
-  echo "error: loop gain phase at the lowest frequency is not near zero"
-end
+.include measure_loop.inc
 .endc
 .end

@@ -71,17 +71,10 @@ alter @iinj[acmag] = 1
 ac dec 20 10 1g
 let tv = -ac1.v(sense)/ac1.v(sense_in)
 let iy = i(vinj)
-let ti = -iy/(1 - iy)
-let t = (tv*ti - 1)/(tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac f_unity_hz when tdb=0 fall=1
-meas ac ph_unity find tph at=f_unity_hz
-let gain_db = tdb[0]
-let pm_deg = 180 + ph_unity
-echo "dc_gain_db = $&gain_db"
-echo "f_unity_hz = $&f_unity_hz"
-echo "pm_deg = $&pm_deg"
+* the injected current splits between the amplifier input and the source
+* through Vinj; the current return ratio is positive for negative feedback
+let ti = iy/(1 - iy)
+.include measure_loop.inc
 
 * compliance, from 0.5 V to VDDA-0.8 V
 dc vout 0.5 $&op1.vhigh 0.02

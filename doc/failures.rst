@@ -248,15 +248,35 @@ once in each of the ss_cold and ff_hot sweeps.
 Bandgap loop margin read from a loop that starts at 180 degrees
 ---------------------------------------------------------------
 
-In the CI run of commit b3d451a the bgloop bench reported a phase margin of 289.8 degrees
-at ss_cold, and the row passed. There the operating point comes only from
-ngspice's transient fallback; VREF (1.2046 V), the collectors (1.665 V) and
-the start-up (det high, boost off) look right in both copies, but the loop
-gain starts at +179 degrees at 10 Hz (55.9 dB) where tt starts at -11.6
-degrees (82.4 dB). The bench now reads a margin only when the phase at the
-lowest frequency is within 90 degrees of zero and otherwise fails, so the row
-at ss_cold is on the pending list with these figures. The cause is not found
-yet: at that operating point the amplifier's tail keeps 0.41 V across it
-(0.45 V at tt), so its input pair is not starved. The same bench gave 47.1
-degrees at ss_cold before the start-up gained its supply monitor cascode and
-the faded injection.
+In the CI run of commit b3d451a the bgloop bench reported a phase margin of
+289.8 degrees at ss_cold, and the row passed. VREF (1.2046 V), the collectors
+(1.665 V) and the start-up (det high, boost off) looked right in both copies,
+but the loop gain started at +179 degrees at 10 Hz (55.9 dB) where tt started
+at -11.6 degrees (82.4 dB). The bench now reads a margin only when the phase
+at the lowest frequency is within 90 degrees of zero, and fails otherwise.
+
+Cause: the two copies of the loop (one for the voltage injection, one for the
+current injection) shared one supply through 10 ohm. In copy 1 the injection
+drives the amplifier output hard, its current moved the shared supply, and
+copy 2's collectors, whose loads go to VDDA, followed it. At ss_cold the
+bandgap core driven from a source alone has a differential gain of -3.2 from
+VREF to the collectors, as at tt (-2.4); in the shared-supply bench its
+response read +0.016. A 5 mV step on VREF from the same operating point
+settled back in a transient, so the loop itself was stable. Fix: each copy has
+its own 10 ohm supply. The ss_cold margin then reads 55.3 degrees from a loop
+that starts at -12.9 degrees with 80.6 dB (`signoff sim` of the bgloop bench at
+ss_cold, schematic).
+
+V-to-I loop current return ratio with the wrong sign
+----------------------------------------------------
+
+The viloop bench combined its two injections with a current return ratio of
+the wrong sign. The error hides when the load side of the break, the
+amplifier's gate, is a far higher impedance than the source side, which is
+why the margins looked plausible (68.3 degrees at tt in the CI run of commit
+b3d451a). The loop measurement is now one file shared by bgloop and viloop,
+with known-answer cases: an ideal two-pole loop broken between equal 1 kohm
+source and load impedances, where both return ratios differ from the loop
+gain, must read 51.9 degrees, and a loop with positive feedback, one that
+never reaches unity gain and one with no current return ratio must fail. With
+the sign corrected viloop reads 66.2 degrees at tt (`signoff sim`, schematic).
