@@ -39,7 +39,7 @@ does not move with the code.
 
 ## Results
 
-All figures come from the whole CI run of commit f8591f9 (`.ci/run` on a
+All figures come from the whole CI run of commit 404aa65 (`.ci/run` on a
 clean clone, `signoff run signoff/pyrcal.toml`, SIGNOFF OPEN), simulated on
 schematics: no block is drawn yet, so no figure is extracted, and accuracy,
 tempco and ripple, which the specification binds to extracted transistors,
@@ -61,8 +61,8 @@ samples at each of tt, ss_cold and ff_hot.
 | settling | at most 25 us | 20.0 us | ss_cold | schematic |
 | power | at most 400 uW | 182.0 uW | tt | schematic |
 | model_agreement | at most 1 % | not built (pending) | | model |
-| bandgap_loop | at least 45 deg | 72.4 deg (75.9 ff_hot); ss_cold not read (pending) | tt | schematic |
-| vi_loop | at least 45 deg | 65.0 deg (68.3 tt, 70.4 ss_cold) | ff_hot | schematic |
+| bandgap_loop | at least 45 deg | 55.3 deg (61.7 tt, 66.6 ff_hot) | ss_cold | schematic |
+| vi_loop | at least 45 deg | 62.7 deg (66.2 tt, 68.5 ss_cold) | ff_hot | schematic |
 | startup | at most 1 % | 0.025 % | ss_cold, 1 us ramp | schematic |
 | startup_release | at most 100 nA | 2.07 nA | ss_cold, 1 us ramp | schematic |
 | npn_junctions | at most 1.5 V | 0.873 V | ss_cold, 1 us ramp | schematic |
@@ -124,8 +124,10 @@ On a fresh machine, the calibration bench at the typical corner and the tests:
 `.ci/run` installs what is missing, builds everything (`make`), runs the tests
 and then `signoff run signoff/pyrcal.toml` over every bench and corner.
 
-One cal run at tt took about 15 minutes of one core in the CI run of commit
-f8591f9, where it shared the 8 cores with seven other runs.
+One cal run at tt took 5 min 34 s in the CI run of commit 404aa65, where it
+shared the 8 cores with seven other runs. That whole CI run (build, tests and
+`signoff run`) took 30 min 11 s; most of it is the 33 cal runs (three corners
+and 30 mismatch samples).
 
 Other make targets: `make crossings` runs the level-shifter supply crossings
 outside CI (ss_cold at VDDA 3.6 V for the comparator and cal benches, ff_hot at
