@@ -48,7 +48,7 @@ let vcmp_v = v(vcmp1)
 echo "vref_v = $&vref_v"
 echo "vcmp_v = $&vcmp_v"
 if vref_v < 1
-  echo "error: operating point not conducting"
+  echo "Error: operating point not conducting"
 end
 
 ac dec 40 10 1g

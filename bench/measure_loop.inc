@@ -5,7 +5,8 @@
 * lowest frequency, the first unity-gain crossing and the phase margin.
 * A loop whose phase at the lowest frequency is not within 90 degrees of zero
 * feeds back positively there and has no margin to read: that is an error, as
-* is a loop that never falls through unity (the measure then fails).
+* is a loop that never falls through unity; both are checked before the
+* measures run.
 let t = (tv * ti - 1) / (tv + ti + 2)
 let tdb = db(t)
 let tph = 180 / pi * cph(t)

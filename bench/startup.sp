@@ -70,7 +70,7 @@ let tfin = tstop - 5u
 meas tran vref_final avg v(xdut.vref) from=$&tfin to=$&tstop
 meas tran iout_final avg i(vout) from=$&tfin to=$&tstop
 if vref_final < 1
-  echo "error: the core did not start"
+  echo "Error: the core did not start"
 end
 echo "vref_v = $&vref_final"
 

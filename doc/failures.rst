@@ -158,7 +158,7 @@ fell back, the start-up injected again, and it cycled with a period of about
 9 us until the run stopped with "timestep too small" at an npn13G2 near
 1.5 V. A looser reltol only moved the stop and broke the other runs. A supply
 monitor now holds the detector low until 0.32 of VDDA drives an npn with a
-200 kohm emitter resistor to the threshold current: about 1.5 V at ff_hot,
+240 kohm emitter resistor to the threshold current: about 1.5 V at ff_hot,
 2.0 V at tt and 2.6 V at ss_cold in block runs, above which the core takes
 over. A downward ramp at ff_hot showed that, once running, the core holds VREF
 down to 1.9 V.
@@ -264,8 +264,9 @@ VREF to the collectors, as at tt (-2.4); in the shared-supply bench its
 response read +0.016. A 5 mV step on VREF from the same operating point
 settled back in a transient, so the loop itself was stable. Fix: each copy has
 its own 10 ohm supply. The ss_cold margin then reads 55.3 degrees from a loop
-that starts at -12.9 degrees with 80.6 dB (`signoff sim` of the bgloop bench at
-ss_cold, schematic).
+that starts at -12.9 degrees with 80.6 dB (``signoff sim`` of the bgloop bench at
+ss_cold, schematic). At tt the margin moved from 72.4 to 61.7 degrees (CI
+run of commit 404aa65).
 
 V-to-I loop current return ratio with the wrong sign
 ----------------------------------------------------
@@ -279,4 +280,4 @@ with known-answer cases: an ideal two-pole loop broken between equal 1 kohm
 source and load impedances, where both return ratios differ from the loop
 gain, must read 51.9 degrees, and a loop with positive feedback, one that
 never reaches unity gain and one with no current return ratio must fail. With
-the sign corrected viloop reads 66.2 degrees at tt (`signoff sim`, schematic).
+the sign corrected viloop reads 66.2 degrees at tt (``signoff sim``, schematic).

@@ -18,18 +18,25 @@ xmbds bd nthr vss vss sg13_hv_nmos w=0.5u l=8u
 xcbg bg vss cap_cmim w=10u l=10u
 
 * supply monitor
-* det is held low until 0.32 of VDDA drives the npn to the threshold current against its 200 kohm emitter resistor: near 2.0 V at tt, 1.5 V at ff_hot and 2.6 V at ss_cold (block runs). Below that the core cannot take over once the injection stops, and on a 1 ms ramp at ff_hot the start-up cycled from 1.35 V. The emitter resistor keeps the npn out of saturation and its current near 2 uA at 3.6 V; the cascode, its gate at 0.6 of VDDA, keeps VCE near 0.7 V.
+* det is held low until 0.32 of VDDA drives the npn to the threshold current against its 240 kohm emitter resistor: near 2.0 V at tt, 1.5 V at ff_hot and 2.6 V at ss_cold (block runs). Below that the core cannot take over once the injection stops, and on a 1 ms ramp at ff_hot the start-up cycled from 1.35 V. The emitter resistor keeps the npn out of saturation and its current near 2 uA at 3.6 V; the cascode, its gate at 0.6 of VDDA, keeps VCE near 0.7 V.
+* divider taps at 0.6 (cascode gate) and 0.32 (npn base) of VDDA; 540 um of rhigh, about 1.6 Mohm, 2.2 uA at 3.6 V
 xruv1 vdda uva vss rhigh w=0.5u l=216u
 xruv2 uva uvd vss rhigh w=0.5u l=151u
 xruv3 uvd vss vss rhigh w=0.5u l=173u
+* cascode: holds the npn collector near 0.6 VDDA - VGS, above its base at 0.32 VDDA
 xmuvc uvk uva uvcol vss sg13_hv_nmos w=1u l=1u
 xquv uvcol uvd uve vss npn13G2 Nx=1 selft=0
+* emitter resistor, about 240 kohm: sets the trip point with the VBE and keeps the current near 2 uA at 3.6 V
 xruve uve vss vss rhigh w=0.5u l=80u
+* 1:1 PMOS mirror of the npn current into uvc; l=4u for matching and output resistance
 xmuvd uvk uvk vdda vdda sg13_hv_pmos w=1u l=4u
 xmuvm uvc uvk vdda vdda sg13_hv_pmos w=1u l=4u
+* threshold sink, the same size as xmthr: a 1:1 copy of the 0.4 uA threshold current
 xmuvs uvc nthr vss vss sg13_hv_nmos w=2u l=4u
+* small inverter: uvb is high while the supply is low
 xmuvip uvb uvc vdda vdda sg13_hv_pmos w=0.5u l=1u
 xmuvin uvb uvc vss vss sg13_hv_nmos w=0.5u l=1u
+* holds det low while uvb is high; wide enough to win over the sense PMOS
 xmuvn det uvb vss vss sg13_hv_nmos w=1u l=1u
 * hysteresis: once the supply is good, a second leaker helps the npn hold uvc high, which lowers the threshold by about 60 mV and makes the release clean on a slow ramp
 xmuvh uvc uvb vdda vdda sg13_hv_pmos w=0.5u l=120u
