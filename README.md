@@ -39,7 +39,7 @@ does not move with the code.
 
 ## Results
 
-All figures come from the whole CI run of commit 404aa65 (`.ci/run` on a
+All figures come from the whole CI run of commit 96a43d9 (`.ci/run` on a
 clean clone, `signoff run signoff/pyrcal.toml`, SIGNOFF OPEN), simulated on
 schematics: no block is drawn yet, so no figure is extracted, and accuracy,
 tempco and ripple, which the specification binds to extracted transistors,
@@ -75,7 +75,7 @@ samples at each of tt, ss_cold and ff_hot.
 | comparator_off (project) | at most 10 nA | 0.571 nA | ff_hot, VDDA 3.6 V | schematic |
 | level_shift (project) | 0 failures | 0 | every corner, VDDA 3.0/3.3/3.6 V | schematic |
 
-The cal bench at tt converges to code 32 (100000) with DONE high, IOUT
+In the same run the cal bench at tt converges to code 32 (100000) with DONE high, IOUT
 10.036 uA at 1.5 V, DONE 18.6 us after the end of the 10 us supply ramp, and
 182 uW. At ss_cold it ends at code 24
 and 10.129 uA, at ff_hot at code 41 and 9.952 uA.
@@ -124,9 +124,9 @@ On a fresh machine, the calibration bench at the typical corner and the tests:
 `.ci/run` installs what is missing, builds everything (`make`), runs the tests
 and then `signoff run signoff/pyrcal.toml` over every bench and corner.
 
-One cal run at tt took 5 min 34 s in the CI run of commit 404aa65, where it
+One cal run at tt took 5 min 20 s in the CI run of commit 96a43d9, where it
 shared the 8 cores with seven other runs. That whole CI run (build, tests and
-`signoff run`) took 30 min 11 s; most of it is the 33 cal runs (three corners
+`signoff run`) took 25 min 21 s; most of it is the 33 cal runs (three corners
 and 30 mismatch samples).
 
 Other make targets: `make crossings` runs the level-shifter supply crossings
