@@ -1,15 +1,27 @@
 # PYRCAL build and checks
 
 export PDK_ROOT ?= /opt/pdk
-export PDK ?= ihp-sg13g2
+# the project is on one kit, whatever the environment names
+export PDK := ihp-sg13g2
 
 RTL := rtl/pyrcal_cal.sv rtl/pyrcal_cal_cosim.sv
 VVP := build/rtl/pyrcal_cal.vvp
 SIGNOFF_CONFIG := signoff/pyrcal.toml
 
-.PHONY: all rtl lint test cal-tt crossings signoff clean
+.PHONY: all rtl lint layout rules test cal-tt crossings records signoff clean
 
-all: rtl lint
+all: rtl lint layout
+
+# drawn blocks: each layout/CELL.mk builds build/layout/CELL.gds from layout/CELL.tcl
+LAYOUT_CELLS := bandgap sense_resistor
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+-include $(LAYOUT_CELLS:%=layout/%.mk)
+include layout/rules.mk
+include layout/extract.mk
+
+# The bandgap core is signed off on our own extraction, which keeps the
+# schematic's selft=0 on every npn13G2.
+layout: $(LAYOUT_GDS) build/extracted_own/bandgap.spice
 
 rtl: $(VVP)
 
@@ -25,19 +37,59 @@ lint: $(RTL)
 
 test: all
 	tclsh tests/run.tcl
+	$(MAKE) rules-test
 
 # one calibration at the typical corner
 cal-tt: all
 	signoff sim $(SIGNOFF_CONFIG) cal --corner tt --samples 0
 
-# cases outside CI: the supply crossings of the level shifters
+# Runs outside CI, each recorded in doc/crossings.rst. A failed run does not
+# stop the others, and the target fails at its end.
+RECORDS := records/pyrcal_records.toml
+CROSSING_CORNERS := ss_cold,ss_cold_3v6,ff_hot_3v0,ff_cold_3v0,ss_bcs_cold,ss_bcs_room,ss_bcs_hot,ff_wcs_cold,ff_wcs_room,ff_wcs_hot
+CROSSING_BENCHES := startup bgloop viloop trim dcsweep comparator
+
+# the shortest bench of each block at the crossings of the ranges
 crossings: all
-	signoff sim $(SIGNOFF_CONFIG) comparator --corner ss_cold --at vdd=3.6 | tee build/crossing_comparator_ss_cold_3v6.log
-	signoff sim $(SIGNOFF_CONFIG) cal --corner ss_cold --at vdd=3.6 --samples 0 | tee build/crossing_cal_ss_cold_3v6.log
-	signoff sim $(SIGNOFF_CONFIG) comparator --corner ff_hot --at vdd=3.0 | tee build/crossing_comparator_ff_hot_3v0.log
+	mkdir -p build/records
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	    at=""; [ $$bench = startup ] && at="--at ramp_us=10"; \
+	    signoff sim $(RECORDS) $$bench --corner $(CROSSING_CORNERS) $$at \
+	        --out build/records/$$bench > build/records/$$bench.log 2>&1 || status=1; \
+	    cat build/records/$$bench.log; \
+	done; exit $$status
+
+# long calibration cases, one line each: bench, corner and settings
+RECORD_CASES := \
+	cal_supply_hold:tt: \
+	cal_slow_ramp:ff_hot: \
+	cal:tt:rext_ohm=116.4e3 \
+	cal:tt:rext_ohm=123.6e3 \
+	cal:tt:cpad=5e-12 \
+	cal:sf: \
+	cal:fs: \
+	cal:tt:vddd_start=15e-6,t_reset=16.2e-6 \
+	cal:tt:vdda_start=5e-6,ramp_end=15e-6,t_reset=15.2e-6,t_stop=43e-6 \
+	cal:tt:dip_v=0.3,dip_at=19.8e-6 \
+	cal:tt:dip_v=0.8,dip_at=19.8e-6
+
+records: all
+	mkdir -p build/records
+	@status=0; number=0; for case in $(RECORD_CASES); do \
+	    number=$$((number + 1)); \
+	    bench=$${case%%:*}; rest=$${case#*:}; corner=$${rest%%:*}; settings=$${rest#*:}; \
+	    at=""; for setting in $$(echo $$settings | tr , ' '); do at="$$at --at $$setting"; done; \
+	    echo "record $$number: $$bench at $$corner $$settings"; \
+	    signoff sim $(RECORDS) $$bench --corner $$corner --samples 0 $$at \
+	        --out build/records/case$$number > build/records/case$$number.log 2>&1 || status=1; \
+	    cat build/records/case$$number.log; \
+	done; \
+	signoff sim $(RECORDS) cal --corner tt --samples 40 --out build/records/cal_mismatch \
+	    > build/records/cal_mismatch.log 2>&1 || status=1; cat build/records/cal_mismatch.log; \
+	exit $$status
 
 signoff: all
-	signoff run $(SIGNOFF_CONFIG)
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build

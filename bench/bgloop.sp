@@ -14,7 +14,7 @@ rsup2 vsrc vdda2 10
 xbg1 vdda1 0 base1 c11 c21 vref1 vcmp1 ptat1 bandgap
 xea1 vdda1 0 c11 c21 out1 nbias01 error_amp
 xbias1 vdda1 0 ptat1 nbias01 nbias11 nbias21 nbias31 bias
-xsu1 vdda1 0 ptat1 base1 ready1 startup
+xsu1 vdda1 0 ptat1 c11 c21 vref1 base1 ready1 startup
 vinj vref1 out1 dc 0 ac 1
 xvibias1 nbias11 nbias11 vdda1 vdda1 sg13_hv_pmos w=2u l=4u
 xmirbias1 nbias21 nbias21 vdda1 vdda1 sg13_hv_pmos w=2u l=4u
@@ -25,7 +25,7 @@ xvcmpload1 0 vcmp1 0 0 sg13_hv_nmos w=10u l=10u
 xbg2 vdda2 0 base2 c12 c22 vref2 vcmp2 ptat2 bandgap
 xea2 vdda2 0 c12 c22 out2 nbias02 error_amp
 xbias2 vdda2 0 ptat2 nbias02 nbias12 nbias22 nbias32 bias
-xsu2 vdda2 0 ptat2 base2 ready2 startup
+xsu2 vdda2 0 ptat2 c12 c22 vref2 base2 ready2 startup
 vmeas out2 vref2 dc 0
 iinj 0 vref2 dc 0 ac 1
 xvibias2 nbias12 nbias12 vdda2 vdda2 sg13_hv_pmos w=2u l=4u
@@ -38,7 +38,7 @@ xvcmpload2 0 vcmp2 0 0 sg13_hv_nmos w=10u l=10u
 + v(ptat1)={vdd-1.05} v(nbias01)={vdd-1.05} v(ptat2)={vdd-1.05} v(nbias02)={vdd-1.05}
 + v(xsu1.det)={vdd-0.03} v(ready1)={vdd} v(xsu2.det)={vdd-0.03} v(ready2)={vdd}
 + v(xsu1.timer)={vdd} v(xsu2.timer)={vdd} v(xsu1.nthr)=0.69 v(xsu2.nthr)=0.69
-+ v(xea1.tail)={vdd-0.45} v(xea2.tail)={vdd-0.45} v(xea1.x)=0.78 v(xea2.x)=0.78
++ v(xea1.tail)={vdd-2.3} v(xea2.tail)={vdd-2.3} v(xea1.x)=0.78 v(xea2.x)=0.78
 
 .control
 set num_threads=1

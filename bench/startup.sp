@@ -40,7 +40,7 @@ xdut vdda vddd 0 iout rext trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5
 + v(xdut.c1)={vdd-1.3} v(xdut.c2)={vdd-1.3} v(xdut.ptat)={vdd-1.03} v(xdut.nbias0)={vdd-1.03}
 + v(xdut.nbias1)={vdd-1.03} v(xdut.nbias2)={vdd-1.19} v(xdut.gate)={vdd-0.87}
 + v(xdut.xbandgap.vcas)=2.13 v(xdut.xbandgap.k1)=1.16 v(xdut.xbandgap.k2)=1.16 v(xdut.xbandgap.k3)=1.17
-+ v(xdut.xerror_amp.x)=0.78 v(xdut.xerror_amp.d1)=0.79 v(xdut.xerror_amp.tail)={vdd-0.45}
++ v(xdut.xerror_amp.x)=0.78 v(xdut.xerror_amp.d1)={vdd-1.0} v(xdut.xerror_amp.tail)={vdd-2.3}
 + v(xdut.xbias.nref)=0.78 v(xdut.xvi_amp.load)={vdd-1.2} v(xdut.xvi_amp.nbias)=0.69
 + v(xdut.xmirror.nsense)={vdd-0.32} v(xdut.xmirror.nout)={vdd-0.32}
 + v(xdut.xstartup.det)={vdd-0.1} v(xdut.xstartup.nthr)=0.69 v(xdut.xstartup.timer)={vdd}
@@ -54,9 +54,12 @@ set num_threads=1
 * and VREF and IOUT are averaged over its last 5 us.
 let tdead = ramp_end + 4u
 let tstop = ramp_end + 34u
+* The largest step is at most 50 ns. With 0.2 us the 1 ms ramp stopped with
+* "timestep too small" at a bandgap npn wherever a logic node of the start-up
+* snapped (tt, and ss and ff at -40 C).
 let tmax = (ramp_end - 1u) / 200
-if tmax > 0.2u
-  let tmax = 0.2u
+if tmax > 50n
+  let tmax = 50n
 end
 save v(vdda) v(vddd) v(iout) i(vout) v(ready_out) v(xdut.vref) v(xdut.base) v(xdut.ready)
 + v(xdut.c1) v(xdut.c2) v(xdut.ptat) v(xdut.nbias0) v(xdut.xstartup.det) v(xdut.xstartup.injs)
@@ -92,6 +95,7 @@ let half = vddd_v / 2
 meas tran t_ready_s when v(ready_out)=$&half rise=last
 let t_ready_us = (t_ready_s - ramp_end) * 1e6
 meas tran vref_at_ready find v(xdut.vref) at=$&t_ready_s
+meas tran vdda_ready find v(vdda) at=$&t_ready_s
 let vref_at_ready_err_pct = abs(vref_at_ready - vref_final) / vref_final * 100
 
 * npn junctions: VCE, reverse VEB, reverse VCB, the bandgap's and then the supply monitor's
@@ -126,7 +130,7 @@ let hv[1] = vecmax(v(vdda) - v(xdut.xstartup.det))
 let hv[2] = vecmax(v(xdut.xbandgap.vcas) - v(xdut.xbandgap.k1))
 let hv[3] = vecmax(v(xdut.xbandgap.vcas) - v(xdut.vref))
 let hv[4] = vecmax(abs(v(xdut.xbandgap.vcas) - v(xdut.c1)))
-let hv[5] = vecmax(v(xdut.xerror_amp.tail) - v(xdut.c1))
+let hv[5] = vecmax(v(xdut.c1) - v(xdut.xerror_amp.tail))
 let hv[6] = vecmax(v(vdda) - v(xdut.ptat))
 let hv[7] = vecmax(v(xdut.xerror_amp.x))
 let hv[8] = vecmax(abs(v(xdut.xerror_amp.x) - v(xdut.vref)))
@@ -138,6 +142,7 @@ echo "iout_err_pct = $&iout_err_pct"
 echo "inject_na = $&inject_na"
 echo "t_ready_us = $&t_ready_us"
 echo "vref_at_ready_err_pct = $&vref_at_ready_err_pct"
+echo "vdda_at_ready_v = $&vdda_ready"
 echo "npn_vmax_v = $&npn_vmax_v"
 echo "npn_vce_max_v = $&npn_vce_max_v"
 echo "npn_veb_rev_max_v = $&npn_veb_rev_max_v"

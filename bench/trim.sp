@@ -32,7 +32,7 @@ Rtb5 dtb5 tb5 1k
 
 * lone units for their temperature coefficients
 Vunit unit 0 1
-Xrppd unit unit_p 0 rppd w=0.555u l=1u
+Xrppd unit unit_p 0 rppd w=0.56u l=1u
 Vrppd unit_p 0 0
 Xrsil unit unit_s 0 rsil w=1u l=2.03u
 Vrsil unit_s 0 0

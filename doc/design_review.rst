@@ -111,3 +111,37 @@ today. "Not yet" names the part of the work that will cover it.
        and 3.6 V at every corner (CI); the cal crossing at ss_cold, VDDA
        3.6 V, VDDD 1.08 V ended at code 24 with DONE high and 10.137 uA
        (the cal line of ``make crossings``, run once, outside CI)
+   * - 11
+     - At ss, -40 C with res bcs and hbt wcs the start-up relaxes for 35 us
+       after a 10 us ramp and ready rises with VREF 15% low after a 1 us
+       ramp. At ff, -40 C, 3.0 V VREF is still 5 to 8% off at the deadline
+       with 300 to 600 nA injected. The error amplifier's PMOS pair leaves
+       its input range, and det releases at a share of the core current that
+       depends on VDDA.
+     - blocks accuracy and start-up
+     - NMOS input pair folded into an NMOS mirror, so the input range
+       reaches VDDA and the second stage stays VSS-referred. det rises once
+       both collectors are pulled down, with a current-limited pull-up.
+     - rows ``startup_crossed``, ``startup_release_crossed`` and
+       ``npn_junctions_crossed`` of ``signoff/pyrcal_crossings.toml`` at
+       ss_cold_bcs (3.0 and 3.3 V), ff_cold and ss_hot_bcs on the 1, 10 and
+       1000 us ramps (CI); ``make crossings``, doc/crossings.rst
+   * - 12
+     - ready rises near 2.0 V of VDDA at tt, 1.5 V at ff_hot and 2.6 V at
+       ss_cold, and with VDDA held at 2.05 V the search ends one step off.
+     - costs accuracy
+     - A supply-good comparator against VREF, 3/7 of VDDA with hysteresis,
+       holds ready low below about 2.8 V.
+     - project rows ``supply_good`` (locked corners) and
+       ``supply_good_crossed`` on the 1 ms ramp, between 2.7 and 3.0 V (CI);
+       the staircase supply and 100 us ramp cal runs of ``make records``
+   * - 13
+     - The trim gates' share is 0.52% at tt and 3.0 V, 0.62% at ff, 85 C,
+       3.0 V and 0.78% at ss, 85 C, 3.0 V with res bcs, while the
+       trim_gates row ran only at each corner's own supply.
+     - breaks trim_gates
+     - NMOS halves 54 um at L = 0.45 um, which costs less gate area, and so
+       less ripple, than doubling the width at 0.6 um. Compensating rsil
+       fitted again.
+     - row ``trim_gates_crossed`` at VDDA 3.0 and 3.6 V at every crossing
+       corner (CI); ``trim_gates`` and ``ripple`` at the locked corners

@@ -281,3 +281,82 @@ source and load impedances, where both return ratios differ from the loop
 gain, must read 51.9 degrees, and a loop with positive feedback, one that
 never reaches unity gain and one with no current return ratio must fail. With
 the sign corrected viloop reads 66.2 degrees at tt (``signoff sim``, schematic).
+
+Error amplifier out of its input range when slow and cold
+---------------------------------------------------------
+
+At ss, -40 C with res bcs and hbt wcs the start-up relaxed for 35 us on the
+10 us ramp at VDDA 3.3 V, and at 3.0 V VREF was 8.4% off at the deadline with
+482 nA still injected (``signoff sim`` of the startup bench, crossing corner
+ss_cold_bcs). The amplifier's tail node sat at VDDA. Its PMOS pair needed the
+collectors' common mode plus a VSG near 1 V plus the source resistors' drop
+below VDDA, but at res bcs the rhigh loads drop only about 1.1 V, and before
+the core conducts the collectors sit at VDDA. No load drop fits both the
+resistor corners and the cascodes' headroom. The input pair is now NMOS,
+whose range reaches VDDA. The same runs then read 0.002% at the deadline
+with 0.3 nA injected, and the ff, -40 C, 3.0 V case read 0.0008%.
+
+PMOS second stage let the ripple through
+----------------------------------------
+
+The first NMOS-input amplifier drove VREF from a PMOS common-source stage,
+whose Miller capacitor ties its gate to the output at 1 MHz, so VDDA ripple
+reached its VSG. IOUT moved by 1.72% for 50 mV at tt (psrr bench). The pair
+now folds through cascoded PMOS sources into an NMOS mirror, and the second
+stage is the VSS-referred NMOS stage of the first design. The psrr bench at
+tt then read 0.72% with the wider trim gates and 0.56% with the old ones, the
+same as before the change, and VREF moved by 7 mV peak to peak in both.
+
+Detector released at 40% of the core current
+---------------------------------------------
+
+The detector compared a PTAT copy with a threshold from a long PMOS, which
+grows with VDDA, so at ff below room temperature det rose with the core at
+40% of its current and the core fell back once. det now rises once both
+collectors are pulled about |VTP| below VDDA, through two PMOS in series with
+their gates on c1 and c2. The ff, -40 C, 3.0 V start-up on the 1 and 10 us
+ramps then ran with a single release.
+
+Calibration below the supply range
+----------------------------------
+
+The supply monitor released ready near 2.0 V at tt, and with VDDA held at
+2.05 V the search ran to DONE and ended one step high, because the trim gates
+are weak there. ready now also needs a supply-good comparator that holds it
+low until a tap of VDDA passes VREF, with about 50 mV of hysteresis. A first
+tap at 3/7 (2.80 V) left too little room, since at ss, 85 C with res bcs the
+gates' share is 0.532% at 2.70 V and 0.494% at 2.75 V (trim bench), and a
+3 sigma VREF spread moves the trip by about 50 mV. The tap is now 5/12 of
+VDDA, about 2.88 V rising, and a project row holds the trip on the 1 ms ramp
+between 2.75 and 3.0 V.
+
+Trim gates over their share at the low supply
+---------------------------------------------
+
+The gates' summed on-resistance was 0.775% of RS at ss, 85 C, 3.0 V with res
+bcs (trim bench at the crossing corner ss_hot_bcs), against a 0.5% share.
+Twice the NMOS width met it (0.389%) but raised the ripple at tt from 0.56 to
+0.72% and at ff_hot to 0.88%, because a gate that is on couples VDDA through
+its channel charge into RS. The NMOS is now 54 um at the shortest hv length
+of 0.45 um, which lowers its resistance for less gate area, since R scales
+with L/W and the area with W times L. The gates never see more than 2.6 V.
+The share is then 0.369% at that corner and 0.200% at tt, and the ripple at
+tt 0.59%. The PMOS halves were left at 14 um, since doubling them lowered the
+share by only 0.02%. The compensating rsil lengths were fitted again to the
+gates at tt (4.64 and 3.55 um).
+
+Logic edges stopped the slow ramp in the cold
+---------------------------------------------
+
+With the new start-up, the 1 ms ramp at ss and ff at -40 C stopped with
+"timestep too small" at a bandgap npn each time a logic node of the start-up
+snapped: the supply monitor's release, det, and the supply-good comparator.
+Limiting det's pull-up, 50 fF on det and on the comparator's output, and a
+bias of its own for the comparator each moved the stop to the next snap;
+so did gear order 2, trapezoidal integration, trtol 40, reltol 1e-3, gmin
+1e-11 and self-heating on. With 1e12 ohm from every node to ground instead of
+1e14 ohm the ff, -40 C, 3.0 V case ran through and ready rose at 2.80 V. The
+cause was not found. Several nodes of the start-up sit between two off
+devices for most of the ramp (between the detector's PMOS, at the hysteresis
+source), and the stronger shunt ties them. The shunt is in the project's
+options. The slew limits and the separate bias were kept as design practice.

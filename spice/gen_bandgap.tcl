@@ -5,12 +5,37 @@ set units_q1 16
 set units_q2 128
 set units_q3 4
 
-set r1_length 52u
-set r2_length 172u
-set ra_length 9.37u
-set rb_length 251.7u
-set rc_length 211u
 set cref_side 30u
+
+# Long resistors are drawn as straight fingers in series, and every finger adds
+# its two contact heads. The finger lengths keep each resistor's typical value,
+# so R2/R1 and the divider ratios stay as they were with one resistor each
+# (r1 52u, r2 172u, rl 215u, rcas 900u, rb 251.7u, rc 211u). The heads count
+# as 0.276 um of body in 0.5 um rppd, 0.272 um in 1 um rppd and 0.1 um in rhigh.
+# fingers, width and length of each resistor
+set segments {
+    r1   {3  1u   17.15u}
+    r2   {10 1u   16.95u}
+    rl   {5  1u   42.91u}
+    rcas {20 0.5u 44.91u}
+    ra   {1  0.5u 9.37u}
+    rb   {6  0.5u 41.72u}
+    rc   {5  0.5u 41.98u}
+}
+
+proc resistor {name kind model from to} {
+    global segments
+    lassign [dict get $segments $kind] count width length
+    set nodes [list $from]
+    for {set i 1} {$i < $count} {incr i} {
+        lappend nodes ${name}_$i
+    }
+    lappend nodes $to
+    for {set i 0} {$i < $count} {incr i} {
+        set suffix [expr {$count > 1 ? "_$i" : ""}]
+        puts "x$name$suffix [lindex $nodes $i] [lindex $nodes [expr {$i + 1}]] vss $model w=$width l=$length"
+    }
+}
 
 proc npn_array {prefix count collector emitter} {
     for {set i 0} {$i < $count} {incr i} {
@@ -23,8 +48,8 @@ puts ".subckt bandgap vdda vss base c1 c2 vref vcmp ptat"
 puts ""
 puts "* collector loads"
 puts "* rhigh loads drop about 1.3 V, and their negative TC nearly cancels the PTAT current, so the amplifier common mode stays near VDDA-1.3 V over temperature."
-puts "xrl1 vdda c1 vss rhigh w=1u l=215u"
-puts "xrl2 vdda c2 vss rhigh w=1u l=215u"
+resistor rl1 rl rhigh vdda c1
+resistor rl2 rl rhigh vdda c2
 puts ""
 puts "* collector cascodes"
 puts "xmc1 c1 vcas k1 vss sg13_hv_nmos w=8u l=1u"
@@ -33,7 +58,7 @@ puts "xmc3 ptat vcas k3 vss sg13_hv_nmos w=2u l=1u"
 puts ""
 puts "* cascode gate one VGS above vref"
 puts "* The diode runs at the cascodes' current density, so every collector sits at vref (VCB about +0.15 V) and VCE stays below 0.9 V. It is fed from VDDA, not from the PTAT current, so the cascodes are on before the core starts."
-puts "xrcas vdda vcas vss rhigh w=0.5u l=900u"
+resistor rcas rcas rhigh vdda vcas
 puts "xmcd vcas vcas vref vss sg13_hv_nmos w=1u l=1u"
 puts ""
 puts "* unit side, $units_q1 separate instances"
@@ -46,25 +71,17 @@ puts "* PTAT copy for the bias block, $units_q3 unit instances"
 npn_array q3 $units_q3 k3 e
 puts ""
 puts "* delta VBE and PTAT resistors"
-puts "xr1 e2 e vss rppd w=1u l=$r1_length"
-puts "xr2 e vss vss rppd w=1u l=$r2_length"
+resistor r1 r1 rppd e2 e
+resistor r2 r2 rppd e vss
 puts ""
 puts "* output divider with the comparator tap 0.5% below vref"
-puts "xra vref vcmp vss rppd w=0.5u l=$ra_length"
-puts "xrb vcmp base vss rppd w=0.5u l=$rb_length"
+resistor ra ra rppd vref vcmp
+resistor rb rb rppd vcmp base
 set taps {base d1 d2 d3 d4 d5 d6 d7 vss}
 for {set i 0} {$i < 8} {incr i} {
-    puts "xrc$i [lindex $taps $i] [lindex $taps [expr {$i + 1}]] vss rppd w=0.5u l=$rc_length"
+    resistor rc$i rc rppd [lindex $taps $i] [lindex $taps [expr {$i + 1}]]
 }
 puts ""
 puts "* vref decoupling"
 puts "xcref vref vss cap_cmim w=$cref_side l=$cref_side"
-puts ""
-puts "* wire load"
-puts "cw1 c1 vss 10f"
-puts "cw2 c2 vss 10f"
-puts "cwb base vss 20f"
-puts "cwe e vss 10f"
-puts "cwe2 e2 vss 15f"
-puts "cwr vref vss 10f"
 puts ".ends bandgap"

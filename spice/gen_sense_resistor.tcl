@@ -1,30 +1,8 @@
 #!/usr/bin/env tclsh
 # Writes sense_resistor.sp: run `tclsh gen_sense_resistor.tcl` in spice/.
 
-# LSB cell: two short rppd units, head-dominated so of negative TC, and
-# one rsil in the ratio that cancels the first-order drift
-set rppd_w 0.555u
-set rppd_l 1u
-set rsil_w 1u
-set rsil_l 2.03u
-set fixed_cells 68
+source [file join [file dirname [info script]] sense_resistor_sizes.tcl]
 
-# transmission gates, sized for under 100 ohm each at ss_cold
-set nmos_size "w=36u l=0.6u ng=4"
-set pmos_size "w=14u l=0.5u ng=2"
-
-# rsil lengths (um, 1 um wide) that replace each gate's on-resistance
-# when its section is inserted. From the trim testbench at tt, code 32.
-set comp_l {11.0 11.0 11.0 11.0 11.0 8.65}
-
-# gate line filters. A gate held at VDDA couples supply ripple through its
-# oxide into RS, so each line reaches its gate through 250 kohm with 1.2 pF
-# to VSS. The diode across the resistor turns the gate off fast.
-set filter_r "w=0.5u l=85u"
-set filter_c "w=20u l=15u ng=2"
-set diode "w=1u l=0.6u"
-
-set wire_load 5f
 set out [open sense_resistor.sp w]
 
 proc cell {out name a b} {
@@ -61,14 +39,10 @@ for {set k 0} {$k < 6} {incr k} {
     puts $out "Xrp$k trim$k gp$k bottom rhigh $filter_r"
     puts $out "Xcp$k bottom gp$k bottom bottom sg13_hv_nmos $filter_c"
     puts $out "Xdp$k gp$k gp$k trim$k trim$k sg13_hv_pmos $diode"
-    puts $out "* wire load"
-    puts $out "Cw$k $lower bottom $wire_load"
 }
 
 puts $out ""
 puts $out "* fixed part"
 chain $out fix s6 bottom $fixed_cells
-puts $out "* wire load"
-puts $out "Cwtop top bottom 10f"
 puts $out ".ends sense_resistor"
 close $out

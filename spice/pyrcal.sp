@@ -8,7 +8,7 @@
 xbandgap vdda vss base c1 c2 vref vcmp ptat bandgap
 xerror_amp vdda vss c1 c2 vref nbias0 error_amp
 xbias vdda vss ptat nbias0 nbias1 nbias2 nbias3 bias
-xstartup vdda vss ptat base ready startup
+xstartup vdda vss ptat c1 c2 vref base ready startup
 
 * voltage to current
 xvi_amp vdda vss vref sense gate nbias1 vi_amp

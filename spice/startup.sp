@@ -1,5 +1,5 @@
 * bandgap start-up with bias boost, injection release and delayed ready
-.subckt startup vdda vss sense inject ready
+.subckt startup vdda vss sense c1 c2 vref inject ready
 
 * threshold reference
 * The long PMOS runs with its gate at vss and sets about 0.4 uA without any bias from the core.
@@ -41,16 +41,23 @@ xmuvn det uvb vss vss sg13_hv_nmos w=1u l=1u
 * hysteresis: once the supply is good, a second leaker helps the npn hold uvc high, which lowers the threshold by about 60 mV and makes the release clean on a slow ramp
 xmuvh uvc uvb vdda vdda sg13_hv_pmos w=0.5u l=120u
 
-* core current against threshold
-* The sense copy also carries the boost, so a switched replica of it is added to the threshold. The replica is slightly larger than the boost, which gives the detector some hysteresis.
-xmsense det sense vdda vdda sg13_hv_pmos w=2u l=4u
-* Half the threshold current: at ss_cold and VDDA 3.4 V a 1.5x threshold reached the core current and dropped ready.
+* core detector
+* det rises once both collectors are pulled about |VTP| below VDDA, that is
+* with 60 to 80% of the core current in each branch at every corner. A
+* threshold on the PTAT copy released at 40% of the core current at ff and
+* -40 C, because the threshold leaker grows with VDDA.
+* The pull-up is limited to about 0.8 uA, so det rises at a controlled rate
+* however far the collectors are pulled down.
+xmdcl dcl sgb vdda vdda sg13_hv_pmos w=4u l=4u
+xmdc1 dcs c1 dcl vdda sg13_hv_pmos w=4u l=2u
+xmdc2 det c2 dcs vdda sg13_hv_pmos w=4u l=2u
+* half the threshold current
 xmcmp det nthr vss vss sg13_hv_nmos w=1u l=4u
-xmrep det nthr rsw vss sg13_hv_nmos w=17u l=4u
-xmrsw rsw detb vss vss sg13_hv_nmos w=2u l=1u
+* about 50 fF, so det slews at about 12 V/us
+xcdet det vss cap_cmim w=6u l=6u
 
 * base injection, about 0.8 uA while det is low, faded with the boost
-* The injection sink takes its gate from bg, so once det is high the injection fades with the boost instead of stopping. At ff and 0 C on a 10 us ramp det rises at VREF 0.85 V and VDDA 2.6 V, with the collectors still near VDDA, where the error amplifier's PMOS pair is out of its input range, and the core falls back; cut at once, the injection then came back as a step and the run stopped with "timestep too small". Faded, it still falls back once and starts on the second try near 3.5 V (see doc/failures.rst). Once bg is below threshold the injection is subthreshold leakage.
+* The injection sink takes its gate from bg, so once det is high the injection fades with the boost rather than stopping as a step. Once bg is below threshold the injection is subthreshold leakage.
 * The source resistors of the mirror also let the testbench read the injected current from the drop across xrio.
 xmisnk pinj bg vss vss sg13_hv_nmos w=4u l=4u
 xrip vdda pins vss rppd w=0.5u l=100u
@@ -62,11 +69,60 @@ xmio inject pinj injs vdda sg13_hv_pmos w=2u l=2u
 xmi1p detb det vdda vdda sg13_hv_pmos w=0.5u l=1u
 xmi1n detb det vss vss sg13_hv_nmos w=0.5u l=1u
 
+* supply good
+* VDDA is good once 5/12 of it passes VREF, near 2.88 V rising, so the search
+* never runs where the trim gates are weak (their share passes 0.5% below
+* 2.75 V at ss, 85 C, res bcs). With VDDA held at 2.05 V the search ran to
+* DONE and ended one step high. Twelve equal rhigh units keep the ratio;
+* about 0.8 uA at 3.3 V.
+xrsg1 vdda sg1 vss rhigh w=0.5u l=120u
+xrsg2 sg1 sg2 vss rhigh w=0.5u l=120u
+xrsg3 sg2 sg3 vss rhigh w=0.5u l=120u
+xrsg4 sg3 sg4 vss rhigh w=0.5u l=120u
+xrsg5 sg4 sg5 vss rhigh w=0.5u l=120u
+xrsg6 sg5 sg6 vss rhigh w=0.5u l=120u
+xrsg7 sg6 sgtap vss rhigh w=0.5u l=120u
+xrsg8 sgtap sg8 vss rhigh w=0.5u l=120u
+xrsg9 sg8 sg9 vss rhigh w=0.5u l=120u
+xrsg10 sg9 sg10 vss rhigh w=0.5u l=120u
+xrsg11 sg10 sg11 vss rhigh w=0.5u l=120u
+xrsg12 sg11 vss vss rhigh w=0.5u l=120u
+* own bias, about 0.4 uA from a long PMOS with its gate at VSS
+* It is kept apart from nthr, which sets the boost and the injection, so the
+* snap of the hysteresis loop does not reach the core through a shared mirror.
+xmsgl sgn vss vdda vdda sg13_hv_pmos w=0.5u l=120u
+xmsgn sgn sgn vss vss sg13_hv_nmos w=2u l=4u
+xmsgs sgb sgn vss vss sg13_hv_nmos w=2u l=4u
+xmsgd sgb sgb vdda vdda sg13_hv_pmos w=2u l=4u
+xmsgt sgt sgb vdda vdda sg13_hv_pmos w=2u l=4u
+* PMOS pair, inputs near 1.2 V; l=4u for a low offset
+xmsg1 sgm sgtap sgt vdda sg13_hv_pmos w=8u l=4u
+xmsg2 sgo vref sgt vdda sg13_hv_pmos w=8u l=4u
+xmsg3 sgm sgm vss vss sg13_hv_nmos w=2u l=4u
+xmsg4 sgo sgm vss vss sg13_hv_nmos w=2u l=4u
+* sgo high while the tap is above VREF
+* about 50 fF on sgo, so the hysteresis loop snaps at some V/us
+xcsgo sgo vss cap_cmim w=6u l=6u
+* held low until det, so VREF rising through the tap at low supply does not
+* flip it
+xmsgr sgo detb vss vss sg13_hv_nmos w=0.5u l=1u
+xmsg5p sgob sgo vdda vdda sg13_hv_pmos w=0.5u l=1u
+xmsg5n sgob sgo vss vss sg13_hv_nmos w=0.5u l=1u
+xmsg6p sgood sgob vdda vdda sg13_hv_pmos w=0.5u l=1u
+xmsg6n sgood sgob vss vss sg13_hv_nmos w=0.5u l=1u
+* hysteresis: once good, about 20 nA into the tap holds it about 50 mV of VDDA longer
+xmsgh sghs sgb vdda vdda sg13_hv_pmos w=0.5u l=32u
+xmsgk sgtap sgob sghs vdda sg13_hv_pmos w=0.5u l=1u
+
 * ready delay
-* Once det is high, a copy of the core current charges the timer, so ready follows the release by 2 to 4 us, when the boost has faded and the loops have settled. The timer starts and is held at vss, so ready stays low at low supply.
+* Once det and the supply are both good, a copy of the core current charges the timer, so ready follows by 2 to 4 us, when the boost has faded and the loops have settled. The timer starts and is held at vss, and either going low resets it, so after a supply dip ready waits again. ready rises as the timer crosses its buffer, never as a logic edge of the supply comparator.
+xmrn1p runb det vdda vdda sg13_hv_pmos w=0.5u l=1u
+xmrn2p runb sgood vdda vdda sg13_hv_pmos w=0.5u l=1u
+xmrn1n runb det rnand vss sg13_hv_nmos w=1u l=1u
+xmrn2n rnand sgood vss vss sg13_hv_nmos w=1u l=1u
 xmtc tcs sense vdda vdda sg13_hv_pmos w=1u l=16u
-xmtsw timer detb tcs vdda sg13_hv_pmos w=1u l=1u
-xmtrst timer detb vss vss sg13_hv_nmos w=0.5u l=1u
+xmtsw timer runb tcs vdda sg13_hv_pmos w=1u l=1u
+xmtrst timer runb vss vss sg13_hv_nmos w=0.5u l=1u
 xctim timer vss cap_cmim w=15u l=15u
 
 * ready buffer
