@@ -46,6 +46,7 @@ cal-tt: all
 # Runs outside CI, each recorded in doc/crossings.rst. A failed run does not
 # stop the others, and the target fails at its end.
 RECORDS := records/pyrcal_records.toml
+SIM_JOBS ?= 8
 CROSSING_CORNERS := ss_cold,ss_cold_3v6,ff_hot_3v0,ff_cold_3v0,ss_bcs_cold,ss_bcs_room,ss_bcs_hot,ff_wcs_cold,ff_wcs_room,ff_wcs_hot
 CROSSING_BENCHES := startup bgloop viloop trim dcsweep comparator
 
@@ -54,7 +55,7 @@ crossings: all
 	mkdir -p build/records
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 	    at=""; [ $$bench = startup ] && at="--at ramp_us=10"; \
-	    signoff sim $(RECORDS) $$bench --corner $(CROSSING_CORNERS) $$at \
+	    signoff sim $(RECORDS) $$bench -j $(SIM_JOBS) --corner $(CROSSING_CORNERS) $$at \
 	        --out build/records/$$bench > build/records/$$bench.log 2>&1 || status=1; \
 	    cat build/records/$$bench.log; \
 	done; exit $$status
@@ -75,18 +76,20 @@ RECORD_CASES := \
 
 records: all
 	mkdir -p build/records
-	@status=0; number=0; for case in $(RECORD_CASES); do \
+	@number=0; for case in $(RECORD_CASES); do \
 	    number=$$((number + 1)); \
 	    bench=$${case%%:*}; rest=$${case#*:}; corner=$${rest%%:*}; settings=$${rest#*:}; \
 	    at=""; for setting in $$(echo $$settings | tr , ' '); do at="$$at --at $$setting"; done; \
-	    echo "record $$number: $$bench at $$corner $$settings"; \
-	    signoff sim $(RECORDS) $$bench --corner $$corner --samples 0 $$at \
-	        --out build/records/case$$number > build/records/case$$number.log 2>&1 || status=1; \
-	    cat build/records/case$$number.log; \
-	done; \
-	signoff sim $(RECORDS) cal --corner tt --samples 40 --out build/records/cal_mismatch \
-	    > build/records/cal_mismatch.log 2>&1 || status=1; cat build/records/cal_mismatch.log; \
-	exit $$status
+	    echo "record $$number: $$bench at $$corner $$settings" > build/records/case$$number.log; \
+	    ( signoff sim $(RECORDS) $$bench -j 1 --corner $$corner --samples 0 $$at \
+	        --out build/records/case$$number >> build/records/case$$number.log 2>&1; \
+	      echo $$? > build/records/case$$number.status ) & \
+	done; wait; \
+	signoff sim $(RECORDS) cal -j $(SIM_JOBS) --corner tt --samples 40 --out build/records/cal_mismatch \
+	    > build/records/cal_mismatch.log 2>&1; echo $$? > build/records/cal_mismatch.status; \
+	status=0; for log in build/records/case*.log build/records/cal_mismatch.log; do \
+	    cat $$log; [ "$$(cat $${log%.log}.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 signoff: all
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done

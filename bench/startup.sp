@@ -54,9 +54,7 @@ set num_threads=1
 * and VREF and IOUT are averaged over its last 5 us.
 let tdead = ramp_end + 4u
 let tstop = ramp_end + 34u
-* The largest step is at most 50 ns. With 0.2 us the 1 ms ramp stopped with
-* "timestep too small" at a bandgap npn wherever a logic node of the start-up
-* snapped (tt, and ss and ff at -40 C).
+* largest step at most 50 ns
 let tmax = (ramp_end - 1u) / 200
 if tmax > 50n
   let tmax = 50n

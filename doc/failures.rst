@@ -345,18 +345,24 @@ tt 0.59%. The PMOS halves were left at 14 um, since doubling them lowered the
 share by only 0.02%. The compensating rsil lengths were fitted again to the
 gates at tt (4.64 and 3.55 um).
 
-Logic edges stopped the slow ramp in the cold
----------------------------------------------
+Hysteresis loop stopped the slow ramp in the cold
+-------------------------------------------------
 
 With the new start-up, the 1 ms ramp at ss and ff at -40 C stopped with
-"timestep too small" at a bandgap npn each time a logic node of the start-up
-snapped: the supply monitor's release, det, and the supply-good comparator.
-Limiting det's pull-up, 50 fF on det and on the comparator's output, and a
-bias of its own for the comparator each moved the stop to the next snap;
-so did gear order 2, trapezoidal integration, trtol 40, reltol 1e-3, gmin
-1e-11 and self-heating on. With 1e12 ohm from every node to ground instead of
-1e14 ohm the ff, -40 C, 3.0 V case ran through and ready rose at 2.80 V. The
-cause was not found. Several nodes of the start-up sit between two off
-devices for most of the ramp (between the detector's PMOS, at the hysteresis
-source), and the stronger shunt ties them. The shunt is in the project's
-options. The slew limits and the separate bias were kept as design practice.
+"timestep too small" at a bandgap npn as the supply-good comparator tripped,
+at 2.89 to 2.92 V (startup bench at ss_cold, ff_cold and ss_cold_bcs). Runs
+with all nodes saved showed the comparator's output inverter and the
+hysteresis switch moving, and nothing else. Limiting det's pull-up, 50 fF on
+det and on the comparator's output and a bias of its own for the comparator
+each moved the stop to another snap of the start-up logic. So did gear order
+2, trapezoidal integration, trtol 40, reltol 1e-3, gmin 1e-11, chgtol 1e-13
+and 1e-12, KLU, pivrel 0.1, self-heating on, 1e12 ohm from every node to
+ground in place of 1e14 ohm, and a largest step of 50 ns in place of 0.2 us;
+a run that went through with one of them stopped again after a small change
+elsewhere. Without the hysteresis devices the ff and ss cases ran through. The
+hysteresis is now switched by ready, so the loop closes only after the timer
+has seen the supply good for 2 to 4 us, and the timer's current copy runs all
+the time into its reset switch rather than being switched onto the timer,
+which had kicked the PTAT node at each release. With both, the ff, -40 C,
+3.0 V and the ss, -40 C, 3.3 V res bcs ramps ran through, ready rising at
+2.89 and 2.93 V. The 1e12 ohm shunt and the 50 ns step were kept.

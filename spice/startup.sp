@@ -101,7 +101,7 @@ xmsg2 sgo vref sgt vdda sg13_hv_pmos w=8u l=4u
 xmsg3 sgm sgm vss vss sg13_hv_nmos w=2u l=4u
 xmsg4 sgo sgm vss vss sg13_hv_nmos w=2u l=4u
 * sgo high while the tap is above VREF
-* about 50 fF on sgo, so the hysteresis loop snaps at some V/us
+* about 50 fF on sgo against glitches
 xcsgo sgo vss cap_cmim w=6u l=6u
 * held low until det, so VREF rising through the tap at low supply does not
 * flip it
@@ -110,9 +110,15 @@ xmsg5p sgob sgo vdda vdda sg13_hv_pmos w=0.5u l=1u
 xmsg5n sgob sgo vss vss sg13_hv_nmos w=0.5u l=1u
 xmsg6p sgood sgob vdda vdda sg13_hv_pmos w=0.5u l=1u
 xmsg6n sgood sgob vss vss sg13_hv_nmos w=0.5u l=1u
-* hysteresis: once good, about 20 nA into the tap holds it about 50 mV of VDDA longer
+* hysteresis: once ready is high, about 20 nA into the tap holds it about
+* 50 mV of VDDA longer
+* It is switched by ready, not by the comparator's own output. Closed round
+* the comparator the loop snapped as VDDA crossed the trip, and the 1 ms ramps
+* at -40 C stopped there with "timestep too small" at a bandgap npn. ready
+* rises 2 to 4 us after the supply is good, so the loop closes only once the
+* decision is made, and the timer debounces the rising edge.
 xmsgh sghs sgb vdda vdda sg13_hv_pmos w=0.5u l=32u
-xmsgk sgtap sgob sghs vdda sg13_hv_pmos w=0.5u l=1u
+xmsgk sgtap timerb sghs vdda sg13_hv_pmos w=0.5u l=1u
 
 * ready delay
 * Once det and the supply are both good, a copy of the core current charges the timer, so ready follows by 2 to 4 us, when the boost has faded and the loops have settled. The timer starts and is held at vss, and either going low resets it, so after a supply dip ready waits again. ready rises as the timer crosses its buffer, never as a logic edge of the supply comparator.
@@ -120,8 +126,9 @@ xmrn1p runb det vdda vdda sg13_hv_pmos w=0.5u l=1u
 xmrn2p runb sgood vdda vdda sg13_hv_pmos w=0.5u l=1u
 xmrn1n runb det rnand vss sg13_hv_nmos w=1u l=1u
 xmrn2n rnand sgood vss vss sg13_hv_nmos w=1u l=1u
-xmtc tcs sense vdda vdda sg13_hv_pmos w=1u l=16u
-xmtsw timer runb tcs vdda sg13_hv_pmos w=1u l=1u
+* The copy runs all the time, into the reset switch while runb is high, so
+* releasing the timer kicks nothing back into the PTAT node.
+xmtc timer sense vdda vdda sg13_hv_pmos w=1u l=16u
 xmtrst timer runb vss vss sg13_hv_nmos w=0.5u l=1u
 xctim timer vss cap_cmim w=15u l=15u
 
