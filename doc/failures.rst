@@ -366,3 +366,15 @@ the time into its reset switch rather than being switched onto the timer,
 which had kicked the PTAT node at each release. With both, the ff, -40 C,
 3.0 V and the ss, -40 C, 3.3 V res bcs ramps ran through, ready rising at
 2.89 and 2.93 V. The 1e12 ohm shunt and the 50 ns step were kept.
+
+Dummy npn of the drawn core stopped the power-up
+------------------------------------------------
+
+The first extraction of the drawn bandgap core kept the 48 dummy npn13G2 of
+the array's ring, all four terminals on vss. With it the 10 us power-up at ss
+with res bcs and hbt wcs stopped with "timestep too small" at an npn, at
+-40 C and at 27 C, at 10.9 and 11.1 us (startup bench of ``make crossings``),
+while the schematic core ran through. The same run with the dummies taken out
+of the netlist read VREF 0.002% from its final value. A device with every
+terminal on one net carries no current, and LVS drops it, so our extraction
+now leaves such npn out.

@@ -147,6 +147,7 @@ proc extract_cell {cell ports gds outdir target} {
     # body with the emitter nets merged
     set body {}
     set seen {}
+    set dummies 0
     foreach element $elements {
         lassign $element name nodes model params
         set nodes [lmap node $nodes {expr {[dict exists $rename $node] ? [dict get $rename $node] : $node}}]
@@ -156,6 +157,13 @@ proc extract_cell {cell ports gds outdir target} {
             foreach node $nodes {dict set seen $node 1}
         }
         if {$model eq "npn13g2"} {
+            # A dummy with every terminal on one net carries no current and
+            # is left out, as LVS drops it, because the npn13G2 model at zero
+            # bias is hard on the simulator's time step.
+            if {[llength [lsort -unique $nodes]] == 1} {
+                incr dummies
+                continue
+            }
             set model npn13G2
             set params {Nx=1 selft=0}
         }
@@ -183,7 +191,7 @@ proc extract_cell {cell ports gds outdir target} {
     puts $handle ".ends $cell"
     close $handle
     file rename -force $partial $target
-    puts "extract: $cell, $bipolars npn13G2 with [llength [lsort -unique [dict values $rename]]] emitter nets, [llength $body] elements"
+    puts "extract: $cell, $bipolars npn13G2 ($dummies shorted dummies left out) with [llength [lsort -unique [dict values $rename]]] emitter nets, [llength $body] elements"
 }
 
 if {[catch {extract_cell $cell $ports $gds $outdir $target} message]} {
