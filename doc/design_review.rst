@@ -95,8 +95,11 @@ today. "Not yet" names the part of the work that will cover it.
        drawn, with kind analog configurations, and their extracted netlists
        are in the cal, tempco and psrr decks. Should a row fail, it is listed
        by its own key.
-     - ``layout`` entry of ``signoff/pending``; extracted decks: not yet
-       (layout)
+     - bandgap core and sense resistor drawn (layout/bandgap.tcl,
+       layout/sense_resistor.tcl), DRC, LVS and a block row each in
+       ``signoff/bandgap.toml`` and ``signoff/sense_resistor.toml``; cal,
+       tempco, psrr, bgloop, trim and the other decks of
+       ``signoff/pyrcal.toml`` simulate the extracted netlists (CI)
    * - 10
      - VDDA and VDDD are independent, but the corners move them together. A
        level-up is weakest at ss, -40 C, VDDA 3.6 V and VDDD 1.08 V, where its
@@ -130,10 +133,10 @@ today. "Not yet" names the part of the work that will cover it.
      - ready rises near 2.0 V of VDDA at tt, 1.5 V at ff_hot and 2.6 V at
        ss_cold, and with VDDA held at 2.05 V the search ends one step off.
      - costs accuracy
-     - A supply-good comparator against VREF, 3/7 of VDDA with hysteresis,
-       holds ready low below about 2.8 V.
+     - A supply-good comparator against VREF, 5/12 of VDDA with hysteresis,
+       holds ready low below about 2.9 V.
      - project rows ``supply_good`` (locked corners) and
-       ``supply_good_crossed`` on the 1 ms ramp, between 2.7 and 3.0 V (CI);
+       ``supply_good_crossed`` on the 1 ms ramp, between 2.75 and 3.0 V (CI);
        the staircase supply and 100 us ramp cal runs of ``make records``
    * - 13
      - The trim gates' share is 0.52% at tt and 3.0 V, 0.62% at ff, 85 C,
@@ -145,3 +148,19 @@ today. "Not yet" names the part of the work that will cover it.
        fitted again.
      - row ``trim_gates_crossed`` at VDDA 3.0 and 3.6 V at every crossing
        corner (CI); ``trim_gates`` and ``ripple`` at the locked corners
+   * - 14
+     - 270 fF on the base net of the npn array moves the bandgap loop margin
+       from 61.7 to 55.7 deg at tt, and the drawn array will add about that.
+     - costs margin
+     - The base runs on metal5 row buses away from the emitter tracks, 138 fF
+       extracted. No feed-forward capacitor was needed: the extracted core
+       with the folded amplifier reads 55.6 deg at tt, 60.0 at ss_cold and
+       60.9 at ff_hot (``signoff sim`` of bgloop, extracted core).
+     - ``bandgap_loop`` row on the extracted core (CI)
+   * - 15
+     - CI took 25 min 21 s before the extracted core, the crossing
+       configuration and the layout checks were added.
+     - CI time
+     - Each configuration's time is printed by ``.ci/run``, and the README
+       gives its share.
+     - ``.ci/run``
