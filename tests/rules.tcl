@@ -19,18 +19,9 @@ if {[llength $cases] == 0} {
     exit 1
 }
 
-# cases that fail today, with their reason; they are printed, not counted
-set misses {}
-set miss_file [file join $here known_misses.txt]
-if {[file exists $miss_file]} {
-    set handle [open $miss_file]
-    foreach line [split [read $handle] "\n"] {
-        if {[regexp {^\s*([A-Za-z0-9_]+)\s+(.*)$} $line -> name reason]} {
-            dict set misses $name $reason
-        }
-    }
-    close $handle
-}
+# listed misses
+source [file join $here report.tcl]
+set misses [read_misses $here]
 
 # GDS writer, fed one "layer datatype x1 y1 x2 y2" line a box on stdin
 set builder {
@@ -264,14 +255,7 @@ foreach path $cases {
     }
     lassign $result pass seen
 
-    if {$pass} {
-        puts "pass  $name ($seen)"
-    } elseif {[dict exists $misses $name]} {
-        puts "miss  $name ($seen): [dict get $misses $name]"
-    } else {
-        puts "FAIL  $name ($seen)"
-        incr failed
-    }
+    incr failed [report_case $name $pass $seen $misses]
 }
 
 puts "[llength $cases] cases, $failed failed"

@@ -4,18 +4,9 @@
 set here [file dirname [file normalize [info script]]]
 set cases [lsort [glob -directory [file join $here cases] *.sp]]
 
-# cases that fail today, with their reason; they are printed, not counted
-set misses {}
-set miss_file [file join $here known_misses.txt]
-if {[file exists $miss_file]} {
-    set handle [open $miss_file]
-    foreach line [split [read $handle] "\n"] {
-        if {[regexp {^\s*([A-Za-z0-9_]+)\s+(.*)$} $line -> name reason]} {
-            dict set misses $name $reason
-        }
-    }
-    close $handle
-}
+# listed misses
+source [file join $here report.tcl]
+set misses [read_misses $here]
 
 proc expectation {deck} {
     set handle [open $deck]
@@ -61,14 +52,7 @@ foreach deck $cases {
         }
     }
 
-    if {$pass} {
-        puts "pass  $name ($seen)"
-    } elseif {[dict exists $misses $name]} {
-        puts "miss  $name ($seen): [dict get $misses $name]"
-    } else {
-        puts "FAIL  $name ($seen, expected [lrange $expected 1 end])"
-        incr failed
-    }
+    incr failed [report_case $name $pass $seen $misses [lrange $expected 1 end]]
 }
 
 puts "[llength $cases] cases, $failed failed"

@@ -1,0 +1,205 @@
+Crossings
+=========
+
+The three locked corners pair slow transistors with high resistance and low
+supply, and fast transistors with low resistance and high supply. A design
+can fail between them, and the first start-up and trim gates did. We check
+the crossings in two ways. ``signoff/pyrcal_crossings.toml`` keeps the cases
+that failed at the review as rows in CI, and ``make crossings`` and ``make
+records`` run the rest once, outside CI, from ``records/pyrcal_records.toml``.
+Every figure below says which run printed it. All of them are schematic
+figures except where the bandgap core and the sense resistor are marked as
+extracted.
+
+Crossing rows in CI
+-------------------
+
+``signoff/pyrcal_crossings.toml`` runs the startup bench on its 1, 10 and
+1000 us ramps, the trim bench at VDDA 3.0 and 3.6 V and the held-code tempco
+bench at four corners, on schematics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - VDDA
+     - temperature
+     - res, cap, hbt
+   * - ss_cold_bcs
+     - ss
+     - 3.0 V
+     - -40 C
+     - bcs, bcs, wcs
+   * - ss_cold_bcs_3v3
+     - ss
+     - 3.3 V
+     - -40 C
+     - bcs, bcs, wcs
+   * - ff_cold
+     - ff
+     - 3.0 V
+     - -40 C
+     - bcs, bcs, bcs
+   * - ss_hot_bcs
+     - ss
+     - 3.0 V
+     - 85 C
+     - bcs, bcs, wcs
+
+Its rows are ``startup_crossed`` (VREF within 1% at the deadline),
+``startup_release_crossed`` (at most 100 nA injected), ``npn_junctions_crossed``
+(at most 1.5 V), ``supply_good_crossed`` (ready rises between 2.75 and 3.0 V
+on the 1 ms ramp), ``trim_gates_crossed`` (at most 0.5%) and
+``tempco_crossed`` (at most 120 ppm/K at ss_cold_bcs). The figures of the
+last CI run are in the README.
+
+Before CI, ``signoff sim signoff/pyrcal_crossings.toml startup`` on the
+working tree of commit 7cf7994 (schematic) read these start-ups:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VREF error at the deadline, 1 / 10 / 1000 us ramp
+     - injection left, worst
+     - VDDA at ready, 1 ms ramp
+   * - ss_cold_bcs
+     - 0.014 / 0.0007 / 0.0000 %
+     - 1.16 nA
+     - 2.927 V
+   * - ss_cold_bcs_3v3
+     - 0.0017 / 0.0021 / 0.0000 %
+     - 0.64 nA
+     - 2.928 V
+   * - ff_cold
+     - 0.0043 / 0.0031 / 0.0000 %
+     - 0.64 nA
+     - 2.893 V
+   * - ss_hot_bcs
+     - 0.64 / 0.0047 / 0.0001 %
+     - 12.5 nA
+     - 2.947 V
+
+The trim gates' share at the same corners (``signoff sim`` of the trim bench)
+was at most 0.373% at VDDA 3.0 V and 0.254% at 3.6 V, both at ss_hot_bcs. At
+2.75 V the share there is 0.494% and at 2.70 V 0.532%, which sets the lower
+limit of the supply-good row.
+
+Shortest bench of each block
+----------------------------
+
+``make crossings`` runs the startup bench on its 10 us ramp, bgloop, viloop,
+trim, dcsweep and the comparator bench at ten corners, with the drawn bandgap
+core and sense resistor extracted. The corners are ss_cold (3.0 V) and
+ss_cold_3v6 (3.6 V) for slow and cold, ff_hot_3v0 and ff_cold_3v0 for fast at
+low supply, and ss with res and cap bcs and hbt wcs (ss_bcs, 3.0 V) and ff
+with res and cap wcs and hbt bcs (ff_wcs, 3.6 V) at -40, 27 and 85 C for
+passives against transistors. ``make crossings`` started on commit 7cf7994.
+The extraction that leaves out the dummy npn (commit fb31358) was built while
+it ran, so its startup runs used the netlist with the dummies and the later
+benches the one without, and the two stopped start-ups were run again on
+fb31358. It printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - startup, VREF error / injection
+     - bgloop margin
+     - viloop margin
+     - trim gates
+     - line / compliance
+   * - ss_cold
+     - 0.005% / 0.40 nA
+     - 50.2 deg
+     - 66.7 deg
+     - 0.200%
+     - 0.102 %/V / 0.0035%
+   * - ss_cold_3v6
+     - 0.004% / 0.20 nA
+     - 46.6 deg
+     - 66.6 deg
+     - 0.136%
+     - 0.102 %/V / 0.0167%
+   * - ff_hot_3v0
+     - 0.003% / 0.37 nA
+     - stopped (operating point)
+     - 61.0 deg
+     - 0.297%
+     - 0.129 %/V / 0.0023%
+   * - ff_cold_3v0
+     - 0.003% / 0.26 nA
+     - 49.6 deg
+     - 60.8 deg
+     - 0.185%
+     - 0.083 %/V / 0.0029%
+   * - ss_bcs_cold
+     - 0.002% / 0.29 nA (second run)
+     - stopped (operating point)
+     - 61.5 deg
+     - 0.234%
+     - 0.121 %/V / 0.0031%
+   * - ss_bcs_room
+     - 0.003% / 0.35 nA (second run)
+     - 55.7 deg
+     - 61.7 deg
+     - 0.303%
+     - 0.154 %/V / 0.0024%
+   * - ss_bcs_hot
+     - 0.005% / 0.53 nA
+     - 59.3 deg
+     - 61.8 deg
+     - 0.373%
+     - 0.183 %/V / 0.0023%
+   * - ff_wcs_cold
+     - 0.001% / 0.20 nA
+     - 49.3 deg
+     - 66.0 deg
+     - 0.115%
+     - stopped ("timestep too small")
+   * - ff_wcs_room
+     - 0.001% / 0.24 nA
+     - 59.1 deg
+     - 66.0 deg
+     - 0.149%
+     - 0.097 %/V / 0.0112%
+   * - ff_wcs_hot
+     - 0.002% / 0.31 nA
+     - 63.3 deg
+     - 65.8 deg
+     - 0.182%
+     - 0.123 %/V / 0.0084%
+
+The comparator bench ran at each of the ten corners at VDDA 3.0, 3.3 and
+3.6 V: no wrong decision, no level-up failure, the slowest decision 3.1 ns
+(ss_bcs_hot, 3.0 V) and at most 0.92 nA with the comparator off (ff_wcs_hot,
+3.6 V).
+
+Misses and stops
+~~~~~~~~~~~~~~~~
+
+- The 10 us start-up at ss_bcs_cold and ss_bcs_room stopped with "timestep
+  too small" at an npn of the extracted core while our extraction still kept
+  the 48 dummy npn of the array's ring. With the dummies left out (see
+  doc/failures.rst) the same runs read the figures in the table.
+- The bandgap loop's operating point was not found at ff_hot_3v0 and
+  ss_bcs_cold (ngspice's transient fallback stopped). These margins are
+  missing, and a second run of both is recorded below.
+- dcsweep at ff_wcs_cold stopped with "timestep too small" at an npn of the
+  extracted core 3.6 us into its power-up, in both runs, so its line and
+  compliance figures are missing there.
+- The bandgap loop margins at the cold crossings (46.6 to 50.2 deg) are close
+  to the 45 deg limit. A 60 kohm Miller zero resistor in place of 30 kohm
+  raised them to 78 to 83 deg in single ngspice runs of the same decks, but it
+  was not taken, because the ripple and start-up benches were not run again
+  with it.
+
+Long calibration cases
+----------------------
+
+``make records`` runs the cal bench with VDDA held at 2.05 V until 40 us, on
+a 100 us ramp at ff_hot with RST_N released at 2 us, with REXT at -3 and +3%,
+with a 5 pF pad, at sf and fs, with VDDD 5 us after VDDA and 5 us before it,
+and with dips of 300 and 800 mV through bit 3's strobe, and then 40 mismatch
+samples at tt.
