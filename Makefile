@@ -19,9 +19,9 @@ LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 include layout/rules.mk
 include layout/extract.mk
 
-# The bandgap core is signed off on our own extraction, which keeps the
-# schematic's selft=0 on every npn13G2.
-layout: $(LAYOUT_GDS) build/extracted_own/bandgap.spice
+# Both drawn blocks are signed off on our own extraction, which keeps the
+# schematic's selft=0 on every npn13G2 and leaves out shorted dummies.
+layout: $(LAYOUT_GDS) $(LAYOUT_CELLS:%=build/extracted_own/%.spice)
 
 rtl: $(VVP)
 

@@ -378,3 +378,15 @@ while the schematic core ran through. The same run with the dummies taken out
 of the netlist read VREF 0.002% from its final value. A device with every
 terminal on one net carries no current, and LVS drops it, so our extraction
 now leaves such npn out.
+
+Extracted sense resistor slowed the benches threefold
+-----------------------------------------------------
+
+With signoff's extraction of the sense resistor (4840 capacitors, 3943 of
+them under 0.1 fF, and the 150 resistors of the dummy ring) one cal run took
+more than 17 minutes with eight runs sharing the machine, against 5 min 20 s
+on schematics, and the whole CI run would have passed two hours. The trim
+bench alone took 520 s. Our own extraction now serves both blocks: it leaves
+out capacitors under 0.1 fF (6% of the capacitance) and every device with all
+its terminals on one net. The trim bench then took 50 s, and LVS still
+matched.

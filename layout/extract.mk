@@ -2,12 +2,14 @@
 
 EXTRACT_MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-# The port order is taken from the schematic's .subckt line.
-build/extracted_own/bandgap.spice: build/layout/bandgap.gds layout/extract.tcl spice/bandgap.sp
+# The port order is taken from the schematic's .subckt line and its
+# continuation lines.
+build/extracted_own/%.spice: build/layout/%.gds layout/extract.tcl spice/%.sp
 	mkdir -p build/extracted_own
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(EXTRACT_MAGICRC) layout/extract.tcl bandgap \
-	    "$$(sed -n 's/^\.subckt bandgap //p' spice/bandgap.sp)" \
-	    > build/extracted_own/bandgap.log 2>&1 </dev/null \
-	    || { tail -5 build/extracted_own/bandgap.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(EXTRACT_MAGICRC) layout/extract.tcl $* \
+	    "$$(awk '/^\.subckt $* /{on = 1; sub(/^\.subckt $* /, ""); printf "%s ", $$0; next} \
+	        on && /^\+/{sub(/^\+ */, ""); printf "%s ", $$0; next} on{exit}' spice/$*.sp)" \
+	    > build/extracted_own/$*.log 2>&1 </dev/null \
+	    || { tail -5 build/extracted_own/$*.log; exit 1; }
 	test -s $@

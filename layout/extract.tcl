@@ -75,7 +75,9 @@ proc extract_cell {cell ports gds outdir target} {
     ext2spice scale off
     ext2spice extresist off
     ext2spice rthresh infinite
-    ext2spice cthresh 0
+    # Capacitors under 0.1 fF are left out: 3943 of the sense resistor's 4840,
+    # for 6% of its capacitance, which filled the circuit matrix for little.
+    ext2spice cthresh 0.1
     set raw [file join $outdir ${cell}_magic.spice]
     file delete $raw
     ext2spice -o $raw
@@ -156,14 +158,15 @@ proc extract_cell {cell ports gds outdir target} {
         } else {
             foreach node $nodes {dict set seen $node 1}
         }
+        # A dummy with every terminal on one net carries no current and is
+        # left out, as LVS drops it. The npn13G2 model at zero bias is hard on
+        # the simulator's time step, and the sense resistor's 150 dummy units
+        # cost simulation time for nothing.
+        if {[string index $name 0] ne "C" && [llength [lsort -unique $nodes]] == 1} {
+            incr dummies
+            continue
+        }
         if {$model eq "npn13g2"} {
-            # A dummy with every terminal on one net carries no current and
-            # is left out, as LVS drops it, because the npn13G2 model at zero
-            # bias is hard on the simulator's time step.
-            if {[llength [lsort -unique $nodes]] == 1} {
-                incr dummies
-                continue
-            }
             set model npn13G2
             set params {Nx=1 selft=0}
         }
@@ -191,7 +194,7 @@ proc extract_cell {cell ports gds outdir target} {
     puts $handle ".ends $cell"
     close $handle
     file rename -force $partial $target
-    puts "extract: $cell, $bipolars npn13G2 ($dummies shorted dummies left out) with [llength [lsort -unique [dict values $rename]]] emitter nets, [llength $body] elements"
+    puts "extract: $cell, $bipolars npn13G2 ($dummies shorted dummies of all kinds left out) with [llength [lsort -unique [dict values $rename]]] emitter nets, [llength $body] elements"
 }
 
 if {[catch {extract_cell $cell $ports $gds $outdir $target} message]} {

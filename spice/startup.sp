@@ -36,16 +36,14 @@ xmuvs uvc nthr vss vss sg13_hv_nmos w=2u l=4u
 * small inverter: uvb is high while the supply is low
 xmuvip uvb uvc vdda vdda sg13_hv_pmos w=0.5u l=1u
 xmuvin uvb uvc vss vss sg13_hv_nmos w=0.5u l=1u
-* holds det low while uvb is high; wide enough to win over the sense PMOS
+* holds det low while uvb is high; wide enough to win over the detector's pull-up
 xmuvn det uvb vss vss sg13_hv_nmos w=1u l=1u
 * hysteresis: once the supply is good, a second leaker helps the npn hold uvc high, which lowers the threshold by about 60 mV and makes the release clean on a slow ramp
 xmuvh uvc uvb vdda vdda sg13_hv_pmos w=0.5u l=120u
 
 * core detector
-* det rises once both collectors are pulled about |VTP| below VDDA, that is
-* with 60 to 80% of the core current in each branch at every corner. A
-* threshold on the PTAT copy released at 40% of the core current at ff and
-* -40 C, because the threshold leaker grows with VDDA.
+* det rises once both collectors are pulled about |VTP| below VDDA, which
+* takes most of the core current in each branch and does not move with VDDA.
 * The pull-up is limited to about 0.8 uA, so det rises at a controlled rate
 * however far the collectors are pulled down.
 xmdcl dcl sgb vdda vdda sg13_hv_pmos w=4u l=4u
