@@ -99,7 +99,9 @@ passives against transistors. ``make crossings`` started on commit 7cf7994.
 The extraction that leaves out the dummy npn (commit fb31358) was built while
 it ran, so its startup runs used the netlist with the dummies and the later
 benches the one without, and the two stopped start-ups were run again on
-fb31358. It printed:
+fb31358. The sense resistor was then still simulated from signoff's own
+extraction, before our extraction left out capacitors under 0.1 fF (commit
+f8b2e07), and this run was not repeated after that change. It printed:
 
 .. list-table::
    :header-rows: 1
@@ -198,8 +200,24 @@ Misses and stops
 Long calibration cases
 ----------------------
 
-``make records`` runs the cal bench with VDDA held at 2.05 V until 40 us, on
-a 100 us ramp at ff_hot with RST_N released at 2 us, with REXT at -3 and +3%,
-with a 5 pF pad, at sf and fs, with VDDD 5 us after VDDA and 5 us before it,
-and with dips of 300 and 800 mV through bit 3's strobe, and then 40 mismatch
-samples at tt.
+``make records`` runs the cal bench with VDDA held at 2.05 V until 40 us and
+raised to the corner's supply by 50 us, on a 100 us ramp at ff_hot with RST_N
+released at 2 us, with REXT at -3 and +3%, with a 5 pF pad, at sf and fs, with
+VDDD 5 us after VDDA and 5 us before it, and with dips of 300 and 800 mV
+through bit 3's strobe, and then 40 mismatch samples at tt. Each is one
+``signoff sim`` of ``records/pyrcal_records.toml`` with the extracted blocks.
+
+Only the first case has a result from the present design (commit f8b2e07):
+with VDDA held at 2.05 V the search waited for the supply. The first strobe
+came at 57.2 us, after VDDA had passed the supply-good trip near 46.8 us and
+the ready timer had run, and the search ended at code 33 (100001) with DONE
+high and IOUT 10.046 uA, the same code and current as the cal bench at tt in
+the CI run of the same commit. Before the supply-good check the same case
+ended one step high.
+
+The other cases were not finished in this round. A first attempt ran the
+eleven cases at once beside ``make crossings`` on signoff's extraction of the
+sense resistor, and nine of them hit the cal bench's 30 minute limit; a second
+attempt of the 100 us ramp and of the 40 mismatch samples was stopped to leave
+the machine to a CI run. They stay to be run with ``make records``. The
+previous design passed the pad, REXT, sf, fs, supply-order and dip cases.

@@ -162,5 +162,10 @@ today. "Not yet" names the part of the work that will cover it.
        configuration and the layout checks were added.
      - CI time
      - Each configuration's time is printed by ``.ci/run``, and the README
-       gives its share.
-     - ``.ci/run``
+       gives its share. Our extraction leaves out capacitors under 0.1 fF and
+       shorted dummies, which took the trim bench from 520 to 50 s. The
+       models configuration still took 64 min in the clean-clone run of
+       commit f8b2e07, where each batch of eight cal runs took about 14 min
+       while up to six record runs shared the machine; the 30 minute aim is
+       not met.
+     - ``.ci/run``; not met

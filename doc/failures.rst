@@ -379,8 +379,8 @@ of the netlist read VREF 0.002% from its final value. A device with every
 terminal on one net carries no current, and LVS drops it, so our extraction
 now leaves such npn out.
 
-Extracted sense resistor slowed the benches threefold
------------------------------------------------------
+Extracted sense resistor slowed the benches
+-------------------------------------------
 
 With signoff's extraction of the sense resistor (4840 capacitors, 3943 of
 them under 0.1 fF, and the 150 resistors of the dummy ring) one cal run took
@@ -390,3 +390,27 @@ bench alone took 520 s. Our own extraction now serves both blocks: it leaves
 out capacitors under 0.1 fF (6% of the capacitance) and every device with all
 its terminals on one net. The trim bench then took 50 s, and LVS still
 matched.
+
+Power-ups of the held-code benches stopped near the supply-good trip
+--------------------------------------------------------------------
+
+In the clean-clone CI run of commit f8b2e07 the held-code benches, which
+power the whole circuit up from zero on a 10 us ramp for each trial code and
+temperature, stopped with "timestep too small" at an npn of the extracted
+core between 9.2 and 10.2 us, with VDDA between 2.7 and 3.0 V: one of the 27
+tempco power-ups at tt, three at ff_hot, and one power-up of the psrr bench's
+trim search at ff_hot. signoff voided those runs, so tempco and ripple were
+not measured there. The start-up bench's own 1, 10 and 1000 us ramps ran
+through at every corner in the same run. The cause is not found. It is the
+hazard of the 1 ms ramp above, met now on the fast ramp with the extracted
+core, and the supply-good comparator, det and the supply monitor all switch
+in that window. The tempco bench also averages an empty window after such a
+stop and prints zero current for the point, so its measurement must fail a
+stopped point on its own.
+
+In the same run the bgloop bench at tt found its operating point only through
+ngspice's transient fallback, in a state whose loop gain starts at +172 deg,
+and refused it. Nodesets on the folded amplifier's new nodes (d1, d2, f1,
+vcp, cp1, nb and the collectors) gave 53.8 deg at tt and 48.1 deg at ss_cold
+in hand runs of the same decks, but at ff_hot the same set gave the +172 deg
+state, and other sets failed elsewhere.

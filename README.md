@@ -43,7 +43,63 @@ holds it low until 5/12 of VDDA passes VREF (about 2.9 V).
    +-------------------------------------+
 ```
 
-@@RESULTS@@
+## Results
+
+The figures come from the clean-clone run of `.ci/run` on commit f8b2e07
+(`signoff run signoff/pyrcal.toml`), except where a row says otherwise. The
+bandgap core and the sense resistor are simulated from their extracted
+netlists (capacitance only) and every other block from its schematic, which
+is what "extracted" means in the last column. Accuracy and the reported
+spread are over ten mismatch samples at each of tt, ss_cold and ff_hot.
+
+| row | limit | figure (worst) | where | netlist |
+|---|---|---|---|---|
+| function_typ | 9.6 to 10.4 uA | 10.046 uA, code 33 | tt | extracted |
+| function | 9.6 to 10.4 uA | 10.140 uA (9.968 to 10.140) | ss_cold | extracted |
+| accuracy | 9.6 to 10.4 uA | 9.837 uA (9.837 to 10.242) | ff_hot sample 3 | extracted |
+| precal_spread | reported | 9.141 to 10.985 uA | all samples | extracted |
+| tempco | at most 120 ppm/K | not measured: power-ups stopped in the runs of all three corners (see below) | | extracted |
+| tempco_stretch | at most 50 ppm/K | not measured, as tempco | | extracted |
+| ripple | at most 1 % | 0.622 % at tt, 0.556 % at ss_cold; not measured at ff_hot, where a power-up of the trim search stopped | tt, ss_cold | extracted |
+| line_regulation | at most 0.5 %/V | 0.129 %/V | ff_hot | extracted |
+| compliance | at most 0.5 % | 0.0069 % | ff_hot | extracted |
+| settling | at most 25 us | 22.4 us | ss_cold sample 2 | extracted |
+| power | at most 400 uW | 203.1 uW | tt | extracted |
+| model_agreement | at most 1 % | not built (pending) | | model |
+| bandgap_loop | at least 45 deg | 45.8 deg (63.5 ff_hot); at tt no figure, the bench's operating point gave a loop that starts at +172 deg | ss_cold, tt | extracted |
+| vi_loop | at least 45 deg | 59.1 deg (65.0 ss_cold) | ff_hot | extracted |
+| startup | at most 1 % | 0.047 % | tt, 1 us ramp | extracted |
+| startup_release | at most 100 nA | 1.85 nA | ss_cold, 1 us ramp | extracted |
+| npn_junctions | at most 1.5 V | 0.881 V | ss_cold, 1 us ramp | extracted |
+| supply_good (project) | 2.75 to 3.0 V on the 1 ms ramp | 2.893 to 2.922 V | ff_hot to ss_cold | extracted |
+| trim_gates | at most 0.5 % | 0.214 % | ff_hot | extracted |
+| logic_bench | 0 failures | not built (pending) | | |
+| logic_reset | 0 unknowns | not built (pending) | | |
+| flow_setup, flow_hold, flow_route | slack at least 0 ns, 0 violations | not built (pending) | | |
+| comparator rows (project) | 0 wrong, at most 31.25 ns, at most 10 nA, 0 level-up failures | 0, 2.41 ns, 0.92 nA, 0 | every corner, VDDA 3.0/3.3/3.6 V | extracted |
+
+In the same run the cal bench at tt ends at code 33 (100001) with DONE high,
+IOUT 10.046 uA at 1.5 V, DONE 20.6 us after the end of the 10 us supply ramp
+and 203 uW. At ss_cold it ends at code 25 and 10.140 uA, at ff_hot at code
+42 and 9.968 uA. DONE now comes 2 to 4 us later than before the supply-good
+check, because ready waits for the timer once the supply is good.
+
+This run does not pass. The tempco bench powers the circuit up from zero for
+each trial code and each of 27 temperatures, and in its runs at all three
+corners some power-ups stopped with "timestep too small" at an npn between
+9.2 and 10.2 us, with VDDA between 2.7 and 3.0 V, so signoff voided them. So
+did one power-up of the psrr bench's trim search at ff_hot. Where a stopped
+point was in the temperature sweep, the bench also averaged an empty window
+and printed a drift of thousands of ppm/K (8314 at tt, 9008 at ff_hot), where
+it should have failed by itself. The bandgap loop bench at tt found its operating point
+only through ngspice's transient fallback, in a state whose loop gain starts
+at +172 deg, and the bench refused it. Nodesets on the folded amplifier's new
+nodes gave 53.8 deg at tt, 48.1 at ss_cold and 63.5 at ff_hot in hand runs of
+the same decks, but no one set served all three corners, so the bench was
+left as it is. The bandgap loop's 45.8 deg at ss_cold is close to its limit.
+These are the first things to mend. The run was stopped after the models
+configuration, so the crossing configuration and the sense resistor's were
+not part of it; their figures below come from the runs named there.
 
 ## Blocks and ports
 
@@ -95,13 +151,16 @@ both from their extracted netlists (capacitance only).
 | bandgap | 195.3 x 102.2 um | 14 x 14 npn13G2, 16 unit-side in a common centroid, 48 dummies | balance VREF 1.17 to 1.23 V |
 | sense_resistor | 169.0 x 121.6 um | 131 LSB cells in one array with a ring of 50 dummy cells | RS at code 32, every step, gate share |
 
-The bandgap core is signed off on our own extraction, layout/extract.tcl
-(Magic), which writes every npn13G2 as the schematic has it, `Nx=1 selft=0`,
-and leaves out the dummies with every terminal on vss. signoff's own
-extraction writes the npn with nx alone, so the kit's default selft=1
-applies, and with self-heating the power-up transients stopped 3 us into the
-ramp. The two extractions carry the same capacitance (1006 fF in all, 138 fF
-on the base).
+Both blocks are signed off on our own extraction, layout/extract.tcl (Magic,
+capacitance only), set as `extracted` in the configurations. It writes every
+npn13G2 as the schematic has it, `Nx=1 selft=0`, leaves out every device with
+all its terminals on one net (the dummies) and capacitors under 0.1 fF.
+signoff's own extraction writes the npn with nx alone, so the kit's default
+selft=1 applies, and with self-heating the power-up transients stopped 3 us
+into the ramp. Its 4840 capacitors on the sense resistor, 3943 of them under
+0.1 fF, made the trim bench take 520 s against 50 s with ours, and the
+whole-circuit benches slowed with it. What our extraction leaves out is 6% of
+the sense resistor's capacitance.
 
 layout/check_rules.py measures two of the kit's rules on both GDS files,
 besides the kit's deck that signoff runs: LU.b (every N+ area outside a well
@@ -130,7 +189,12 @@ On a fresh machine, the calibration bench at the typical corner and the tests:
 layouts and our extraction), runs the tests and the rule script, and then
 `signoff run` on every configuration in signoff/, printing the time of each.
 
-@@CITIME@@
+In the clean-clone run of commit f8b2e07, which shared the machine with up to
+six record runs, the build, tests and rule script took about 3 min,
+signoff/bandgap.toml 23 s and signoff/pyrcal.toml 64 min, most of it the 33
+cal runs (three corners and 30 mismatch samples) at about 14 min for each
+batch of eight, against 5 min 20 s for one cal run on schematics in the CI
+run of commit 96a43d9. The whole run is above its 30 minute aim.
 
 Other make targets: `make crossings` and `make records` run the cases outside
 CI that doc/crossings.rst records, and `make signoff` runs every
