@@ -13,6 +13,12 @@ foreach t 25 20 15 10 5 0 -5 -10 -15 -20 -25 -30 -35 -40 25 30 35 40 45 50 55 60
   option temp = $t
   tran $t_step $t_settle 0 $t_max uic
   set point_plot = $curplot
+  * a power-up that stopped must not be read as an empty window
+  let t_last = time[length(time) - 1]
+  let t_need = $t_settle
+  if t_last lt t_need * 0.999
+    echo "Error: the power-up at $t C stopped at $&t_last s"
+  end
   meas tran i_point avg i(vout) from=$t_from to=$t_settle
   setplot $cold_plot
   if point lt 14

@@ -403,10 +403,15 @@ trim search at ff_hot. signoff voided those runs, so tempco and ripple were
 not measured there. The start-up bench's own 1, 10 and 1000 us ramps ran
 through at every corner in the same run. The cause is not found. It is the
 hazard of the 1 ms ramp above, met now on the fast ramp with the extracted
-core, and the supply-good comparator, det and the supply monitor all switch
-in that window. The tempco bench also averages an empty window after such a
-stop and prints zero current for the point, so its measurement must fail a
-stopped point on its own.
+core. The three stopped tempco points of ff_hot (-20, 60 and 65 C, with the
+code held at 42) stopped again in a deck of their own, at the same times, and
+all three ran through once the supply-good comparator's first inverter was
+made weak (L = 8 um) with about 50 fF on its output, and the NAND that
+releases the timer was given long devices and about 50 fF, so these edges
+take some 100 ns. Both changes are in the start-up. The tempco bench also
+averaged an empty window after such a stop and printed zero current for the
+point. It now prints an ngspice error for a power-up that did not reach its
+end, so such a run is void rather than wrong.
 
 In the same run the bgloop bench at tt found its operating point only through
 ngspice's transient fallback, in a state whose loop gain starts at +172 deg,

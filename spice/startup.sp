@@ -104,8 +104,13 @@ xcsgo sgo vss cap_cmim w=6u l=6u
 * held low until det, so VREF rising through the tap at low supply does not
 * flip it
 xmsgr sgo detb vss vss sg13_hv_nmos w=0.5u l=1u
-xmsg5p sgob sgo vdda vdda sg13_hv_pmos w=0.5u l=1u
-xmsg5n sgob sgo vss vss sg13_hv_nmos w=0.5u l=1u
+* The first inverter is weak and sgob carries about 50 fF, so the supply-good
+* edge takes some 100 ns. With fast edges here the 10 us power-ups of the
+* held-code benches stopped with "timestep too small" at an npn as VDDA passed
+* the trip (tempco at ff_hot, -20, 60 and 65 C).
+xmsg5p sgob sgo vdda vdda sg13_hv_pmos w=0.5u l=8u
+xmsg5n sgob sgo vss vss sg13_hv_nmos w=0.5u l=8u
+xcsgob sgob vss cap_cmim w=6u l=6u
 xmsg6p sgood sgob vdda vdda sg13_hv_pmos w=0.5u l=1u
 xmsg6n sgood sgob vss vss sg13_hv_nmos w=0.5u l=1u
 * hysteresis: once ready is high, about 20 nA into the tap holds it about
@@ -120,10 +125,12 @@ xmsgk sgtap timerb sghs vdda sg13_hv_pmos w=0.5u l=1u
 
 * ready delay
 * Once det and the supply are both good, a copy of the core current charges the timer, so ready follows by 2 to 4 us, when the boost has faded and the loops have settled. The timer starts and is held at vss, and either going low resets it, so after a supply dip ready waits again. ready rises as the timer crosses its buffer, never as a logic edge of the supply comparator.
-xmrn1p runb det vdda vdda sg13_hv_pmos w=0.5u l=1u
-xmrn2p runb sgood vdda vdda sg13_hv_pmos w=0.5u l=1u
-xmrn1n runb det rnand vss sg13_hv_nmos w=1u l=1u
-xmrn2n rnand sgood vss vss sg13_hv_nmos w=1u l=1u
+* long devices and about 50 fF on runb, for a slow release of the timer
+xmrn1p runb det vdda vdda sg13_hv_pmos w=0.5u l=4u
+xmrn2p runb sgood vdda vdda sg13_hv_pmos w=0.5u l=4u
+xmrn1n runb det rnand vss sg13_hv_nmos w=1u l=4u
+xmrn2n rnand sgood vss vss sg13_hv_nmos w=1u l=4u
+xcrunb runb vss cap_cmim w=6u l=6u
 * The copy runs all the time, into the reset switch while runb is high, so
 * releasing the timer kicks nothing back into the PTAT node.
 xmtc timer sense vdda vdda sg13_hv_pmos w=1u l=16u
