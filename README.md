@@ -45,12 +45,18 @@ holds it low until 5/12 of VDDA passes VREF (about 2.9 V).
 
 ## Results
 
-The figures come from the clean-clone run of `.ci/run` on commit f8b2e07
-(`signoff run signoff/pyrcal.toml`), except where a row says otherwise. The
-bandgap core and the sense resistor are simulated from their extracted
-netlists (capacitance only) and every other block from its schematic, which
-is what "extracted" means in the last column. Accuracy and the reported
-spread are over ten mismatch samples at each of tt, ss_cold and ff_hot.
+The cal, dcsweep, viloop, trim and comparator figures come from the
+clean-clone run of `.ci/run` on commit f8b2e07 (`signoff run
+signoff/pyrcal.toml`). That run failed: power-ups of the tempco and psrr
+benches stopped, and the bgloop bench refused its operating point at tt (see
+below). Commit b20d273 slowed two logic edges of the start-up, and the
+startup, psrr, bgloop and tempco figures come from `signoff sim
+signoff/pyrcal.toml tempco psrr bgloop startup` of that commit, on the
+working tree. No whole CI run of b20d273 was made. The bandgap core and the
+sense resistor are simulated from their extracted netlists (capacitance only)
+and every other block from its schematic, which is what "extracted" means in
+the last column. Accuracy and the reported spread are over ten mismatch
+samples at each of tt, ss_cold and ff_hot.
 
 | row | limit | figure (worst) | where | netlist |
 |---|---|---|---|---|
@@ -58,48 +64,50 @@ spread are over ten mismatch samples at each of tt, ss_cold and ff_hot.
 | function | 9.6 to 10.4 uA | 10.140 uA (9.968 to 10.140) | ss_cold | extracted |
 | accuracy | 9.6 to 10.4 uA | 9.837 uA (9.837 to 10.242) | ff_hot sample 3 | extracted |
 | precal_spread | reported | 9.141 to 10.985 uA | all samples | extracted |
-| tempco | at most 120 ppm/K | not measured: power-ups stopped in the runs of all three corners (see below) | | extracted |
-| tempco_stretch | at most 50 ppm/K | not measured, as tempco | | extracted |
-| ripple | at most 1 % | 0.622 % at tt, 0.556 % at ss_cold; not measured at ff_hot, where a power-up of the trim search stopped | tt, ss_cold | extracted |
+| tempco | at most 120 ppm/K | 29.9 ppm/K (23.7 tt, 26.6 ff_hot) | ss_cold | extracted |
+| tempco_stretch | at most 50 ppm/K | 29.9 ppm/K | ss_cold | extracted |
+| ripple | at most 1 % | 0.730 % (0.621 tt, 0.556 ss_cold) | ff_hot | extracted |
 | line_regulation | at most 0.5 %/V | 0.129 %/V | ff_hot | extracted |
 | compliance | at most 0.5 % | 0.0069 % | ff_hot | extracted |
 | settling | at most 25 us | 22.4 us | ss_cold sample 2 | extracted |
 | power | at most 400 uW | 203.1 uW | tt | extracted |
 | model_agreement | at most 1 % | not built (pending) | | model |
-| bandgap_loop | at least 45 deg | 45.8 deg (63.5 ff_hot); at tt no figure, the bench's operating point gave a loop that starts at +172 deg | ss_cold, tt | extracted |
+| bandgap_loop | at least 45 deg | 47.3 deg (59.1 tt, 62.0 ff_hot) | ss_cold | extracted |
 | vi_loop | at least 45 deg | 59.1 deg (65.0 ss_cold) | ff_hot | extracted |
-| startup | at most 1 % | 0.047 % | tt, 1 us ramp | extracted |
-| startup_release | at most 100 nA | 1.85 nA | ss_cold, 1 us ramp | extracted |
+| startup | at most 1 % | 0.022 % | tt, 1 us ramp | extracted |
+| startup_release | at most 100 nA | 1.91 nA | ss_cold, 1 us ramp | extracted |
 | npn_junctions | at most 1.5 V | 0.881 V | ss_cold, 1 us ramp | extracted |
-| supply_good (project) | 2.75 to 3.0 V on the 1 ms ramp | 2.893 to 2.922 V | ff_hot to ss_cold | extracted |
+| supply_good (project) | 2.75 to 3.0 V on the 1 ms ramp | 2.899 to 2.927 V | ff_hot to ss_cold | extracted |
 | trim_gates | at most 0.5 % | 0.214 % | ff_hot | extracted |
 | logic_bench | 0 failures | not built (pending) | | |
 | logic_reset | 0 unknowns | not built (pending) | | |
 | flow_setup, flow_hold, flow_route | slack at least 0 ns, 0 violations | not built (pending) | | |
 | comparator rows (project) | 0 wrong, at most 31.25 ns, at most 10 nA, 0 level-up failures | 0, 2.41 ns, 0.92 nA, 0 | every corner, VDDA 3.0/3.3/3.6 V | extracted |
 
-In the same run the cal bench at tt ends at code 33 (100001) with DONE high,
-IOUT 10.046 uA at 1.5 V, DONE 20.6 us after the end of the 10 us supply ramp
-and 203 uW. At ss_cold it ends at code 25 and 10.140 uA, at ff_hot at code
-42 and 9.968 uA. DONE now comes 2 to 4 us later than before the supply-good
-check, because ready waits for the timer once the supply is good.
+In the run of f8b2e07 the cal bench at tt ends at code 33 (100001) with DONE
+high, IOUT 10.046 uA at 1.5 V, DONE 20.6 us after the end of the 10 us supply
+ramp and 203 uW. At ss_cold it ends at code 25 and 10.140 uA, at ff_hot at
+code 42 and 9.968 uA. DONE now comes 2 to 4 us later than before the
+supply-good check, because ready waits for the timer once the supply is good.
 
-This run does not pass. The tempco bench powers the circuit up from zero for
-each trial code and each of 27 temperatures, and in its runs at all three
-corners some power-ups stopped with "timestep too small" at an npn between
-9.2 and 10.2 us, with VDDA between 2.7 and 3.0 V, so signoff voided them. So
-did one power-up of the psrr bench's trim search at ff_hot. Where a stopped
-point was in the temperature sweep, the bench also averaged an empty window
-and printed a drift of thousands of ppm/K (8314 at tt, 9008 at ff_hot), where
-it should have failed by itself. The bandgap loop bench at tt found its operating point
-only through ngspice's transient fallback, in a state whose loop gain starts
-at +172 deg, and the bench refused it. Nodesets on the folded amplifier's new
-nodes gave 53.8 deg at tt, 48.1 at ss_cold and 63.5 at ff_hot in hand runs of
-the same decks, but no one set served all three corners, so the bench was
-left as it is. The bandgap loop's 45.8 deg at ss_cold is close to its limit.
-These are the first things to mend. The run was stopped after the models
-configuration, so the crossing configuration and the sense resistor's were
-not part of it; their figures below come from the runs named there.
+That run did not pass. Some power-ups of the tempco bench (at all three
+corners) and one of the psrr bench's trim search (ff_hot) stopped with
+"timestep too small" at an npn between 9.2 and 10.2 us, as VDDA passed the
+supply-good trip, and the bgloop bench at tt refused an operating point whose
+loop gain started at +172 deg. The three stopped tempco points of ff_hot ran
+through in a deck of their own once the supply-good and timer-release edges
+were slowed (commit b20d273), and the figures of that commit are in the
+table. The run was stopped after the models configuration, so the crossing
+configuration and the sense resistor's were not part of it.
+
+The crossing configuration and the drawn blocks:
+
+| configuration | result | run |
+|---|---|---|
+| signoff/bandgap.toml | SIGNOFF PASS: DRC, LVS, our extraction, the planted emitter fault caught by LVS, balance VREF 1.1932 to 1.2046 V | clean-clone run of f8b2e07 |
+| signoff/sense_resistor.toml | SIGNOFF PASS: DRC, LVS, our extraction, RS at code 32, steps and gate share | `signoff run` of the working tree at f8b2e07 |
+| signoff/pyrcal_crossings.toml | XCROSS | `signoff sim ... startup` of b20d273 (schematic); trim and tempco rows: doc/crossings.rst |
+| layout/check_rules.py | LU.b and the wide-line spacing rules met on both blocks (LU.b at most 2.1 and 5.4 um) | clean-clone run of f8b2e07 |
 
 ## Blocks and ports
 
