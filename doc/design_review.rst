@@ -153,9 +153,11 @@ today. "Not yet" names the part of the work that will cover it.
        from 61.7 to 55.7 deg at tt, and the drawn array will add about that.
      - costs margin
      - The base runs on metal5 row buses away from the emitter tracks, 138 fF
-       extracted. No feed-forward capacitor was needed: the extracted core
-       with the folded amplifier reads 55.6 deg at tt, 60.0 at ss_cold and
-       60.9 at ff_hot (``signoff sim`` of bgloop, extracted core).
+       extracted. No feed-forward capacitor was added: the extracted core
+       with the folded amplifier reads 59.1 deg at tt, 47.3 at ss_cold and
+       62.0 at ff_hot (``signoff sim`` of bgloop, commit b20d273). The
+       ss_cold margin is thin; a 60 kohm Miller zero resistor gave 78 to 83
+       deg at the cold crossings in single runs and is the next step.
      - ``bandgap_loop`` row on the extracted core (CI)
    * - 15
      - CI took 25 min 21 s before the extracted core, the crossing
