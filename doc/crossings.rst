@@ -54,8 +54,8 @@ on the 1 ms ramp), ``trim_gates_crossed`` (at most 0.5%) and
 ``tempco_crossed`` (at most 120 ppm/K at ss_cold_bcs). The figures of the
 last CI run are in the README.
 
-Before CI, ``signoff sim signoff/pyrcal_crossings.toml startup`` on the
-working tree of commit 7cf7994 (schematic) read these start-ups:
+``signoff sim signoff/pyrcal_crossings.toml startup`` of commit b20d273
+(schematic, on the working tree) read these start-ups:
 
 .. list-table::
    :header-rows: 1
@@ -65,24 +65,24 @@ working tree of commit 7cf7994 (schematic) read these start-ups:
      - injection left, worst
      - VDDA at ready, 1 ms ramp
    * - ss_cold_bcs
-     - 0.014 / 0.0007 / 0.0000 %
-     - 1.16 nA
-     - 2.927 V
+     - 0.016 / 0.0029 / 0.0000 %
+     - 1.25 nA
+     - 2.932 V
    * - ss_cold_bcs_3v3
-     - 0.0017 / 0.0021 / 0.0000 %
-     - 0.64 nA
-     - 2.928 V
+     - 0.036 / 0.0029 / 0.0000 %
+     - 0.77 nA
+     - 2.934 V
    * - ff_cold
-     - 0.0043 / 0.0031 / 0.0000 %
-     - 0.64 nA
-     - 2.893 V
+     - 0.011 / 0.0038 / 0.0000 %
+     - 0.66 nA
+     - 2.898 V
    * - ss_hot_bcs
-     - 0.64 / 0.0047 / 0.0001 %
-     - 12.5 nA
-     - 2.947 V
+     - 0.71 / 0.0043 / 0.0001 %
+     - 13.4 nA
+     - 2.953 V
 
-The trim gates' share at the same corners (``signoff sim`` of the trim bench)
-was at most 0.373% at VDDA 3.0 V and 0.254% at 3.6 V, both at ss_hot_bcs. At
+The trim gates' share at the same corners (``signoff sim`` of the trim bench
+of b20d273) was at most 0.373% at VDDA 3.0 V and 0.254% at 3.6 V, both at ss_hot_bcs. At
 2.75 V the share there is 0.494% and at 2.70 V 0.532%, which sets the lower
 limit of the supply-good row.
 
