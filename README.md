@@ -134,7 +134,7 @@ and the host holds RST_N low until VDDD is valid.
 The host releases RST_N once VDDD is valid. VDDA may still be ramping, because
 ready waits for it. The start-up raises ready 2 to 4 us after the core
 conducts and the supply is good, that is once 5/12 of VDDA passes VREF (about
-2.9 V rising, and about 50 mV lower falling once ready is high). If VDDA
+2.9 V rising, and by design about 50 mV lower falling once ready is high). If VDDA
 falls below that, ready falls and the logic restarts the search after the
 supply is good again.
 
