@@ -86,6 +86,11 @@ of b20d273) was at most 0.373% at VDDA 3.0 V and 0.254% at 3.6 V, both at ss_hot
 2.75 V the share there is 0.494% and at 2.70 V 0.532%, which sets the lower
 limit of the supply-good row.
 
+The held-code tempco sweep at ss_cold_bcs (``signoff sim`` of b20d273) ran
+26 of its 27 power-ups; the one at 75 C stopped with "timestep too small" at
+4.5 us, and the bench voided the run. The row ``tempco_crossed`` is on
+``signoff/pending`` for it.
+
 Shortest bench of each block
 ----------------------------
 
