@@ -106,7 +106,7 @@ The crossing configuration and the drawn blocks:
 |---|---|---|
 | signoff/bandgap.toml | SIGNOFF PASS: DRC, LVS, our extraction, the planted emitter fault caught by LVS, balance VREF 1.1932 to 1.2046 V | clean-clone run of f8b2e07 |
 | signoff/sense_resistor.toml | SIGNOFF PASS: DRC, LVS, our extraction, RS at code 32, steps and gate share | `signoff run` of the working tree at f8b2e07 |
-| signoff/pyrcal_crossings.toml | every start-up of the 1, 10 and 1000 us ramps at the four crossing corners met (worst 0.71 % at ss_hot_bcs, 1 us ramp), ready at 2.90 to 2.95 V on the 1 ms ramp, trim gates at most 0.373 % | `signoff sim` of its startup and trim benches at b20d273 (schematic), doc/crossings.rst |
+| signoff/pyrcal_crossings.toml | every start-up of the 1, 10 and 1000 us ramps at the four crossing corners met (worst 0.71 % at ss_hot_bcs, 1 us ramp), ready at 2.90 to 2.95 V on the 1 ms ramp, trim gates at most 0.373 %; tempco_crossed not measured (one power-up stopped, on `signoff/pending`) | `signoff sim` of its startup and trim benches at b20d273 (schematic), doc/crossings.rst |
 | layout/check_rules.py | LU.b and the wide-line spacing rules met on both blocks (LU.b at most 2.1 and 5.4 um) | clean-clone run of f8b2e07 |
 
 ## Blocks and ports
