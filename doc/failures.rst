@@ -419,3 +419,20 @@ and refused it. Nodesets on the folded amplifier's new nodes (d1, d2, f1,
 vcp, cp1, nb and the collectors) gave 53.8 deg at tt and 48.1 deg at ss_cold
 in hand runs of the same decks, but at ff_hot the same set gave the +172 deg
 state, and other sets failed elsewhere.
+
+Extracted netlists changed order from build to build
+----------------------------------------------------
+
+The clean-clone CI run of commit c52ed6d stopped a tempco power-up at tt with
+"timestep too small" at an npn of the extracted core (3.2 us into the run,
+VDDA 0.74 V), while the same bench at the same commit ran through on the
+working tree (``signoff sim signoff/pyrcal.toml tempco --corner tt``: 23.7
+ppm/K). The two extracted netlists held the same 322 capacitors of the core
+and 897 of the sense resistor, with the same values, but Magic had written
+them in another order and with their two nodes swapped at random. The order of
+the circuit matrix follows that of the netlist, and with it the simulator's
+path through a stiff power-up. layout/extract.tcl now writes each capacitor
+with its nodes sorted, sorts the capacitors and numbers them afresh, so two
+builds give byte-identical netlists and a run on the working tree repeats on
+a clean clone. This does not mend the power-up hazard above; it makes it the
+same on every build.

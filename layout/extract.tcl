@@ -147,7 +147,14 @@ proc extract_cell {cell ports gds outdir target} {
     }
 
     # body with the emitter nets merged
-    set body {}
+    # Magic writes the coupling capacitors in an order, and with a node order,
+    # that change from one run to the next. The order of the matrix follows,
+    # and with it the simulator's path through a power-up, so that a run on a
+    # fresh build could stop where the same deck on another build ran through.
+    # Capacitors are written with their nodes sorted, in sorted order, and
+    # numbered afresh; devices keep Magic's order, which is stable.
+    set devices {}
+    set capacitors {}
     set seen {}
     set dummies 0
     foreach element $elements {
@@ -155,14 +162,15 @@ proc extract_cell {cell ports gds outdir target} {
         set nodes [lmap node $nodes {expr {[dict exists $rename $node] ? [dict get $rename $node] : $node}}]
         if {[string index $name 0] eq "C"} {
             if {[lindex $nodes 0] eq [lindex $nodes 1] || $model eq "0"} {continue}
-        } else {
-            foreach node $nodes {dict set seen $node 1}
+            lappend capacitors [list {*}[lsort $nodes] $model]
+            continue
         }
+        foreach node $nodes {dict set seen $node 1}
         # A dummy with every terminal on one net carries no current and is
         # left out, as LVS drops it. The npn13G2 model at zero bias is hard on
         # the simulator's time step, and the sense resistor's 150 dummy units
         # cost simulation time for nothing.
-        if {[string index $name 0] ne "C" && [llength [lsort -unique $nodes]] == 1} {
+        if {[llength [lsort -unique $nodes]] == 1} {
             incr dummies
             continue
         }
@@ -170,7 +178,13 @@ proc extract_cell {cell ports gds outdir target} {
             set model npn13G2
             set params {Nx=1 selft=0}
         }
-        lappend body [join [list $name {*}$nodes $model {*}$params]]
+        lappend devices [join [list $name {*}$nodes $model {*}$params]]
+    }
+    set body $devices
+    set number 0
+    foreach capacitor [lsort -dictionary $capacitors] {
+        lappend body "C$number $capacitor"
+        incr number
     }
 
     # checks against the header
