@@ -37,6 +37,7 @@ lint: $(RTL)
 
 test: all
 	tclsh tests/run.tcl
+	tclsh tests/nodesets.tcl
 	$(MAKE) rules-test
 
 # one calibration at the typical corner

@@ -2,7 +2,7 @@ PYRCAL calibration after a 10 us supply ramp
 
 .include ../spice/pyrcal.sp
 
-.param ramp_end=10u t_reset=10.2u t_stop=38u
+.param ramp_end=10u t_reset=10.2u t_stop=36u
 
 * Records outside CI move these: VDDA's start, VDDD's start and a VDDA dip.
 .param vdda_start=0 vddd_start=0 dip_v=0 dip_at=1m

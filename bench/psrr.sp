@@ -11,7 +11,10 @@ vout iout_src 0 dc 1.5 pwl(0 0 1u 0 11u 1.5)
 set num_threads=1
 set t_step = 10n
 set t_settle = 25u
-set t_max = 50n
+* largest step 5 ns: power-ups with 50 ns steps stopped with "timestep too
+* small" at an npn while VDDA passed 0.7 to 1.2 V (doc/failures.rst), and none
+* with 4 or 5 ns steps (cal and ripple runs) has
+set t_max = 5n
 save i(vout) v(rext) v(xdut.vcmp)
 .include trim_search.inc
 

@@ -1,15 +1,18 @@
-* IOUT from 25 C down to -40 C and up to 85 C in 5 K steps. Each point is a
+* IOUT at 11 temperatures, -40 C to 85 C in 12.5 K steps. Each point is a
 * power-up transient from zero (uic) up to t_settle, read as the mean of i(vout)
 * from t_from on; the caller sets t_step, t_settle, t_max and t_from.
-* The results are cold_ua over cold_t and hot_ua over hot_t, both in the plot
-* named by cold_plot, which is left as the current plot.
-let cold_ua = vector(14)
-let cold_t = vector(14)
-let hot_ua = vector(13)
-let hot_t = vector(13)
-set cold_plot = $curplot
+* The box method needs the extremes of IOUT. The two ends are points, and an
+* inner peak lies at most 6.25 K from one. On a curve of curvature c that point
+* reads at most c * (6.25 K)^2 below the peak: with the 5 K sweep at tt of
+* commit c52ed6d (c about 5.3e-6 uA/K^2, peak near 35 C) 0.2 nA, or
+* 0.17 ppm/K of the drift.
+* The results are i_ua over t_c in the plot named by sweep_plot, which is left
+* as the current plot.
+let i_ua = vector(11)
+let t_c = vector(11)
+set sweep_plot = $curplot
 let point = 0
-foreach t 25 20 15 10 5 0 -5 -10 -15 -20 -25 -30 -35 -40 25 30 35 40 45 50 55 60 65 70 75 80 85
+foreach t -40 -27.5 -15 -2.5 10 22.5 35 47.5 60 72.5 85
   option temp = $t
   tran $t_step $t_settle 0 $t_max uic
   set point_plot = $curplot
@@ -20,14 +23,9 @@ foreach t 25 20 15 10 5 0 -5 -10 -15 -20 -25 -30 -35 -40 25 30 35 40 45 50 55 60
     echo "Error: the power-up at $t C stopped at $&t_last s"
   end
   meas tran i_point avg i(vout) from=$t_from to=$t_settle
-  setplot $cold_plot
-  if point lt 14
-    let cold_ua[point] = {$point_plot}.i_point * 1e6
-    let cold_t[point] = $t
-  else
-    let hot_ua[point - 14] = {$point_plot}.i_point * 1e6
-    let hot_t[point - 14] = $t
-  end
+  setplot $sweep_plot
+  let i_ua[point] = {$point_plot}.i_point * 1e6
+  let t_c[point] = $t
   let point = point + 1
   destroy $point_plot
 end

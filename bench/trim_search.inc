@@ -9,6 +9,12 @@ foreach bit 5 4 3 2 1 0
   alter vtrim$bit dc = $&vddd_v
   tran $t_step $t_settle 0 $t_max uic
   let last = length(v(rext)) - 1
+  * a trial that stopped must not be decided on its last point
+  let t_last = time[last]
+  let t_need = $t_settle
+  if t_last lt t_need * 0.999
+    echo "Error: the power-up of bit $bit stopped at $&t_last s"
+  end
   let above = v(rext)[last] - v(xdut.vcmp)[last]
   if above gt 0
     let code = code + weight

@@ -436,3 +436,57 @@ with its nodes sorted, sorts the capacitors and numbers them afresh, so two
 builds give byte-identical netlists and a run on the working tree repeats on
 a clean clone. This does not mend the power-up hazard above; it makes it the
 same on every build.
+
+The bandgap loop was read from an operating point that was not one
+------------------------------------------------------------------
+
+In the clean-clone CI run of commit c80c874 the bgloop bench at tt read a loop
+gain of 79 dB at +169 degrees at 10 Hz and refused it. Its operating point had
+come from ngspice's last fallback, a transient operating point, after Newton,
+gmin and source stepping had failed from the bench's nodesets, which still
+named nodes of the first error amplifier. Two things were found
+(hand runs of that deck at tt, schematic bandgap and extracted one alike):
+
+- The figures of the earlier runs (59 degrees at tt) came from a fallback
+  transient of 10 us with the supply switched on at once, which ended with
+  the start-up's timer still charging (3.10 V against 3.30 V settled). It was
+  not a DC solution.
+- With a settled transient operating point (a 10 us supply ramp and 40 us),
+  the AC analysis read +180 degrees at 1 mHz, while a 1 mV step injected in
+  the same loop in a transient was corrected by the amplifier within
+  microseconds: the loop is negative. The AC analysis after ngspice's
+  transient operating point does not agree with the circuit.
+
+The same circuit with every node voltage of the settled power-up given as a
+nodeset converged by Newton alone and read 53.8 degrees at tt and 41.2
+degrees at ss_cold. The bench is now a command bench, bench/bgloop.tcl: a
+power-up gives the nodesets, and the loop-gain deck fails if its operating
+point needs the transient fallback. 41.2 degrees misses the 45 degree limit
+at ss_cold; the Miller zero resistor was raised from 30 to 60 kohm (rppd,
+120 um), which read 91.6 degrees at tt and 81.4 at ss_cold
+(``signoff sim signoff/pyrcal.toml bgloop``, extracted core). At ff_hot no
+operating point converged: Newton and gmin stepping fail from the power-up's
+nodesets, also with every node inside the devices set, a stronger shunt
+(1e9 and 1e10 ohm), or 1000 iterations, and a DC sweep of the supply from 0 V
+stops at its first points. The ff_hot margin is not measured; it is on
+signoff/pending.
+
+Held-code power-ups stopped at low supply
+-----------------------------------------
+
+In the same CI run two power-ups of the held-code benches stopped with
+"timestep too small" at an npn: the tempco run at ff_hot at 3.1 us (VDDA
+0.70 V, a bandgap npn) and the first trim trial of the psrr run at tt at
+3.6 us (VDDA 0.85 V, the supply monitor's npn). Every node of the stopped
+psrr trial was smooth and far from any limit up to the stop, which followed
+a run of regular 50 ns steps. The same deck with two lines fewer after the
+stopped trial ran through, so the stop depends on the deck's text as well as
+on the circuit. valgrind found no read of uninitialised memory in a 5 us run
+of that deck. Of the power-ups in the CI runs so far, those that stopped all
+used a 50 ns largest step, and none of those with 4 or 5 ns (cal, ripple)
+did. The held-code benches now use a 5 ns largest step; with it the tempco
+and psrr benches ran through at the three corners (``signoff sim
+signoff/pyrcal.toml tempco psrr`` on the working tree). The cost is a tempco
+run of about 15 minutes; its sweep was cut from 27 to 11 temperatures, which
+the box method allows (bench/sweep_temp.inc gives the bound), and the trim
+search of each power-up bench now also fails a stopped trial.

@@ -44,7 +44,9 @@ xm5 out x vss vss sg13_hv_nmos w=6u l=2u
 xm6 out bias vdda vdda sg13_hv_pmos w=2u l=4u m=6
 
 * Miller compensation
-xrz x xz vss rppd w=0.5u l=60u
+* rz about 60 kohm puts the zero near the 0.7 to 1 MHz crossover, for a
+* margin above 45 degrees in the cold
+xrz x xz vss rppd w=0.5u l=120u
 xcc xz out cap_cmim w=60u l=60u
 
 * wire load

@@ -1,0 +1,109 @@
+#!/usr/bin/env tclsh
+# Bandgap loop gain at one corner, run by signoff as a command bench from the
+# project's root, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set.
+#
+# 1. The two copies of bench/bgloop_circuit.inc power up on a 10 us ramp, and
+#    the node voltages of the run's last point are kept.
+# 2. Those voltages are the nodesets of a DC operating point, which must come
+#    from Newton iteration alone, and the Middlebrook AC run starts from it.
+#
+# The operating point is not left to ngspice: its last fallback, a transient
+# operating point, leaves the devices in a state from which the AC analysis
+# read +180 degrees at 1 mHz at tt, while a 1 mV step in the same circuit's
+# transient showed the loop negative (doc/failures.rst).
+
+set root [pwd]
+source [file join $root bench raw_nodesets.tcl]
+
+proc fail {message} {
+    puts "Error: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    if {![info exists ::env($name)]} {
+        fail "$name is not set; signoff runs this bench"
+    }
+}
+set header $::env(SIGNOFF_HEADER)
+set netlist $::env(SIGNOFF_NETLIST)
+set dir $::env(SIGNOFF_DIR)
+set circuit [file join $root bench bgloop_circuit.inc]
+set measure [file join $root bench measure_loop.inc]
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+}
+
+# runs ngspice on a deck in the run folder and returns its output; a failed
+# run, or any error line in its output, ends the bench
+proc ngspice {deck} {
+    global dir
+    set log [file rootname $deck].log
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    set handle [open $log]
+    set output [read $handle]
+    close $handle
+    set errors [regexp -all -inline -line {^.*(?:Error|error:|Timestep too small|aborted).*$} $output]
+    if {$status || [llength $errors]} {
+        fail "[file tail $deck]: [expr {[llength $errors] ? [lindex $errors 0] : $message}]"
+    }
+    return $output
+}
+
+cd $dir
+
+# 1. power-up, 5 ns largest step as in the other power-up benches; only the
+# last 0.1 us is written
+write_file powerup.sp [join [list \
+    "bandgap loop power-up" \
+    ".include \"$header\"" \
+    ".include \"$netlist\"" \
+    ".include \"$circuit\"" \
+    ".control" \
+    "set num_threads=1" \
+    "set filetype=ascii" \
+    "tran 10n 40u 39.9u 5n uic" \
+    "write powerup.raw" \
+    ".endc" \
+    ".end"] "\n"]
+ngspice powerup.sp
+if {[catch {raw_last_voltages powerup.raw} voltages]} {
+    fail $voltages
+}
+write_file nodesets.inc [nodeset_lines $voltages]
+
+# 2. operating point from the nodesets, then the loop gain
+write_file loop.sp [join [list \
+    "bandgap loop gain" \
+    ".include \"$header\"" \
+    ".include \"$netlist\"" \
+    ".include \"$circuit\"" \
+    ".include nodesets.inc" \
+    ".control" \
+    "set num_threads=1" \
+    "op" \
+    "let vref_v = v(vref1)" \
+    "let vcmp_v = v(vcmp1)" \
+    "echo \"vref_v = \$&vref_v\"" \
+    "echo \"vcmp_v = \$&vcmp_v\"" \
+    "if vref_v < 1" \
+    "  echo \"Error: operating point not conducting\"" \
+    "end" \
+    "ac dec 40 10 1g" \
+    "let tv = -v(out1) / v(vref1)" \
+    "let ti = -i(vmeas) / (1 + i(vmeas))" \
+    ".include \"$measure\"" \
+    ".endc" \
+    ".end"] "\n"]
+set output [ngspice loop.sp]
+if {[string first "Transient op" $output] >= 0} {
+    fail "the operating point needed ngspice's transient fallback"
+}
+foreach line [split $output "\n"] {
+    if {[regexp {^(vref_v|vcmp_v|loop_low_db|phase_low_deg|ugf_hz|pm_deg) = (\S+)$} $line -> name value]} {
+        puts "$name = $value"
+    }
+}
