@@ -3,13 +3,8 @@
 
 .param rext_ohm=120k cpad=2p
 
-* host clock and reset
-* The 32 MHz clock is a step function of time, which sets no simulator
-* breakpoints: a pulse source's four corners a period held the time step
-* small and took 2.6 times the time points of a whole calibration run at tt.
-* Each edge falls on the first time point after it, up to one 4 ns step
-* late, and crosses both thresholds of the logic's input bridge at once.
-bclk clk_src 0 v = {vddd} * u(sin(2 * pi * 32e6 * time))
+* host clock and reset, 32 MHz with 0.5 ns edges
+vclk clk_src 0 pulse(0 {vddd} 0 0.5n 0.5n 15.125n 31.25n)
 rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 {t_reset} 0 {t_reset + 0.5n} {vddd})
 rrst rst_src rst_n 100

@@ -54,10 +54,12 @@ set num_threads=1
 * and VREF and IOUT are averaged over its last 5 us.
 let tdead = ramp_end + 4u
 let tstop = ramp_end + 34u
-* largest step at most 50 ns
+* largest step at most 20 ns: with 50 ns the 1 ms ramp at ff, -40 C, 3.0 V
+* stopped with "timestep too small" at a bandgap npn as the supply-good
+* comparator tripped (doc/failures.rst)
 let tmax = (ramp_end - 1u) / 200
-if tmax > 50n
-  let tmax = 50n
+if tmax > 20n
+  let tmax = 20n
 end
 save v(vdda) v(vddd) v(iout) i(vout) v(ready_out) v(xdut.vref) v(xdut.base) v(xdut.ready)
 + v(xdut.c1) v(xdut.c2) v(xdut.ptat) v(xdut.nbias0) v(xdut.xstartup.det) v(xdut.xstartup.injs)

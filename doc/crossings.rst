@@ -88,8 +88,12 @@ limit of the supply-good row.
 
 The held-code tempco sweep at ss_cold_bcs (``signoff sim`` of b20d273) ran
 26 of its 27 power-ups; the one at 75 C stopped with "timestep too small" at
-4.5 us, and the bench voided the run. The row ``tempco_crossed`` is on
-``signoff/pending`` for it.
+4.5 us, and the bench voided the run. With the 5 ns largest step, the 11
+temperatures of the box sweep and the 60 kohm Miller zero resistor of commit
+d0083b7 the sweep ran through: 81.4 ppm/K at code 42 (``signoff sim
+signoff/pyrcal_crossings.toml tempco`` on the working tree before that
+commit, schematic), against the 120 ppm/K limit. The row ``tempco_crossed``
+left ``signoff/pending``.
 
 Shortest bench of each block
 ----------------------------
@@ -198,9 +202,13 @@ Misses and stops
   compliance figures are missing there.
 - The bandgap loop margins at the cold crossings (46.6 to 50.2 deg) are close
   to the 45 deg limit. A 60 kohm Miller zero resistor in place of 30 kohm
-  raised them to 78 to 83 deg in single ngspice runs of the same decks, but it
-  was not taken, because the ripple and start-up benches were not run again
-  with it.
+  raised them to 78 to 83 deg in single ngspice runs of the same decks.
+- Every bgloop margin of this table came from the deck that commit d0083b7
+  replaced. Its operating point could come from ngspice's transient
+  fallback, which doc/failures.rst shows to give AC results that the circuit
+  does not have, so these margins are not to be trusted. The margins of the
+  new bench (a Newton operating point seeded by a power-up) are recorded
+  below where they were run.
 
 Long calibration cases
 ----------------------

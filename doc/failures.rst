@@ -490,3 +490,36 @@ signoff/pyrcal.toml tempco psrr`` on the working tree). The cost is a tempco
 run of about 15 minutes; its sweep was cut from 27 to 11 temperatures, which
 the box method allows (bench/sweep_temp.inc gives the bound), and the trim
 search of each power-up bench now also fails a stopped trial.
+
+A host clock without breakpoints stopped the calibration runs
+-------------------------------------------------------------
+
+The host clock of the cal bench, a pulse source with 0.5 ns edges, sets four
+breakpoints a period, and after each one ngspice restarts with small steps:
+a calibration run at tt took 38661 time points, and one with the clock held
+low 2.6 times fewer. Two clocks without breakpoints were tried. XSPICE's
+d_osc driving the logic's clock directly stopped with "timestep too small" at
+the VDDD source at 12.95 us, where the logic's first outputs switch, also with
+a 1 ns delay on the logic's outputs (hand runs at tt). A step function of time,
+``v = vddd * u(sin(2 pi 32 MHz t))``, through the input bridge ran the tt
+calibration with 14733 time points to the same code and current (33,
+10.0461 uA), but in the clean-clone CI run of commit d0083b7 every ss_cold
+calibration (the nominal run and ten samples) stopped the same way at
+14.9 us. With the logic's output edges at the bridge slowed from 0.3 to 1
+or 2 ns the same ss_cold run went through to the same code and current (25,
+10.1401 uA; hand runs of that deck), but there was no time left to run all 33
+calibrations with it before the next CI run, so the pulse clock is back and
+the calibration runs cost what they did.
+Slow clock edges are no way out either: a triangle or sine clock sits between
+the bridge's thresholds at some time points, the bridge gives an unknown
+state there, and the logic counts each 0-X-1 passage as two rising edges
+(DONE came after 322 clocks in place of 578).
+
+The 1 ms start-up at ff_cold stopped at the supply-good trip
+------------------------------------------------------------
+
+In the same run the start-up on the 1 ms ramp at ff, -40 C, 3.0 V stopped
+with "timestep too small" at a bandgap npn at 964 us, with VDDA at 2.89 V,
+where the supply-good comparator trips; the other eleven crossing start-ups
+and all trim runs met. The largest step of the start-up bench, 50 ns on the
+long ramps, is now 20 ns.
