@@ -153,21 +153,45 @@ today. "Not yet" names the part of the work that will cover it.
        from 61.7 to 55.7 deg at tt, and the drawn array will add about that.
      - costs margin
      - The base runs on metal5 row buses away from the emitter tracks, 138 fF
-       extracted. No feed-forward capacitor was added: the extracted core
-       with the folded amplifier reads 59.1 deg at tt, 47.3 at ss_cold and
-       62.0 at ff_hot (``signoff sim`` of bgloop, commit b20d273). The
-       ss_cold margin is thin; a 60 kohm Miller zero resistor gave 78 to 83
-       deg at the cold crossings in single runs and is the next step.
-     - ``bandgap_loop`` row on the extracted core (CI)
+       extracted. Read from a true DC operating point (row 16), the extracted
+       core with the 30 kohm Miller zero resistor kept 53.8 deg at tt and
+       41.2 at ss_cold. The resistor is now 60 kohm: 91.6 deg at tt and 81.4
+       at ss_cold (``signoff sim`` of bgloop before commit d0083b7).
+     - ``bandgap_loop`` row on the extracted core (CI); ff_hot not measured,
+       on ``signoff/pending`` (row 16)
    * - 15
      - CI took 25 min 21 s before the extracted core, the crossing
        configuration and the layout checks were added.
      - CI time
-     - Each configuration's time is printed by ``.ci/run``, and the README
-       gives its share. Our extraction leaves out capacitors under 0.1 fF and
-       shorted dummies, which took the trim bench from 520 to 50 s. The
-       models configuration still took 64 min in the clean-clone run of
-       commit f8b2e07, where each batch of eight cal runs took about 14 min
-       while up to six record runs shared the machine; the 30 minute aim is
-       not met.
-     - ``.ci/run``; not met
+     - Each configuration's time is printed by ``.ci/run``, which now runs
+       the configurations side by side. Our extraction leaves out capacitors
+       under 0.1 fF and shorted dummies (trim bench 520 to 50 s); the tempco
+       sweep has 11 temperatures in place of 27; the cal tail is 2 us
+       shorter. The 33 cal runs with the host clock's breakpoints are most of
+       the time. A clock without breakpoints took 2.6 times fewer time
+       points, but stopped every ss_cold calibration until the logic's output
+       edges were slowed (doc/failures.rst); it is not in.
+     - ``.ci/run``; the 30 minute aim is not met (see the README)
+   * - 16
+     - The bandgap loop bench left its operating point to ngspice, whose
+       last fallback, a transient operating point, gives an AC analysis that
+       the circuit does not have (+180 deg at 1 mHz at tt, where a step in a
+       transient showed the loop negative); the margins read before came from
+       an unsettled state.
+     - voids a row
+     - bench/bgloop.tcl: a power-up gives every node voltage as a nodeset,
+       the operating point must converge by Newton, and the run fails if it
+       needs the transient fallback. Its raw-file reader has known-answer
+       cases (tests/nodesets.tcl).
+     - ``bandgap_loop`` row (CI); at ff_hot no operating point converges,
+       on ``signoff/pending``
+   * - 17
+     - Power-ups with 50 ns steps stopped now and then with "timestep too
+       small" at an npn at low supply or at the supply-good trip, and the
+       order of Magic's capacitors, which changed from build to build, made
+       a stop appear on one build and not on another.
+     - voids runs
+     - Our extraction writes capacitors in sorted order, so every build is
+       the same. The held-code benches take 5 ns steps, the start-up bench
+       at most 20 ns; the trim search fails a stopped trial.
+     - every power-up bench in CI; the cause inside ngspice is not found
