@@ -104,10 +104,9 @@ xcsgo sgo vss cap_cmim w=6u l=6u
 * held low until det, so VREF rising through the tap at low supply does not
 * flip it
 xmsgr sgo detb vss vss sg13_hv_nmos w=0.5u l=1u
-* The first inverter is weak and sgob carries about 50 fF, so the supply-good
-* edge takes some 100 ns. With fast edges here the 10 us power-ups of the
-* held-code benches stopped with "timestep too small" at an npn as VDDA passed
-* the trip (tempco at ff_hot, -20, 60 and 65 C).
+* The first inverter is weak (L = 8 um) and sgob carries about 50 fF, so the
+* supply-good edge takes some 100 ns, which the simulator follows through the
+* trip (doc/failures.rst)
 xmsg5p sgob sgo vdda vdda sg13_hv_pmos w=0.5u l=8u
 xmsg5n sgob sgo vss vss sg13_hv_nmos w=0.5u l=8u
 xcsgob sgob vss cap_cmim w=6u l=6u
@@ -115,9 +114,8 @@ xmsg6p sgood sgob vdda vdda sg13_hv_pmos w=0.5u l=1u
 xmsg6n sgood sgob vss vss sg13_hv_nmos w=0.5u l=1u
 * hysteresis: once ready is high, about 20 nA into the tap holds it about
 * 50 mV of VDDA longer
-* It is switched by ready, not by the comparator's own output. Closed round
-* the comparator the loop snapped as VDDA crossed the trip, and the 1 ms ramps
-* at -40 C stopped there with "timestep too small" at a bandgap npn. ready
+* It is switched by ready, not by the comparator's own output, so it does not
+* snap round the comparator as VDDA crosses the trip (doc/failures.rst). ready
 * rises 2 to 4 us after the supply is good, so the loop closes only once the
 * decision is made, and the timer debounces the rising edge.
 xmsgh sghs sgb vdda vdda sg13_hv_pmos w=0.5u l=32u

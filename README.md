@@ -45,38 +45,34 @@ holds it low until 5/12 of VDDA passes VREF (about 2.9 V).
 
 ## Results
 
-The cal, dcsweep, viloop, trim and comparator figures come from the
-clean-clone run of `.ci/run` on commit f8b2e07 (`signoff run
-signoff/pyrcal.toml`). That run failed: power-ups of the tempco and psrr
-benches stopped, and the bgloop bench refused its operating point at tt (see
-below). Commit b20d273 slowed two logic edges of the start-up, and the
-startup, psrr, bgloop and tempco figures come from `signoff sim
-signoff/pyrcal.toml tempco psrr bgloop startup` of that commit, on the
-working tree. No whole CI run of b20d273 was made. The bandgap core and the
-sense resistor are simulated from their extracted netlists (capacitance only)
-and every other block from its schematic, which is what "extracted" means in
-the last column. Accuracy and the reported spread are over ten mismatch
-samples at each of tt, ss_cold and ff_hot.
+Every figure of this section comes from the clean-clone run of `.ci/run` on
+commit 32e37da, which ended SIGNOFF FAIL on two rows that are now on
+`signoff/pending` (commit de49ddb adds those rows and changes nothing that
+runs). The bandgap core and the sense resistor are simulated from their
+extracted netlists (capacitance only) and every other block from its
+schematic, which is what "extracted" means in the last column. Accuracy and
+the spread before calibration are over ten mismatch samples at each of tt,
+ss_cold and ff_hot.
 
 | row | limit | figure (worst) | where | netlist |
 |---|---|---|---|---|
 | function_typ | 9.6 to 10.4 uA | 10.046 uA, code 33 | tt | extracted |
 | function | 9.6 to 10.4 uA | 10.140 uA (9.968 to 10.140) | ss_cold | extracted |
-| accuracy | 9.6 to 10.4 uA | 9.837 uA (9.837 to 10.242) | ff_hot sample 3 | extracted |
-| precal_spread | reported | 9.141 to 10.985 uA | all samples | extracted |
-| tempco | at most 120 ppm/K | 29.9 ppm/K (23.7 tt, 26.6 ff_hot) | ss_cold | extracted |
-| tempco_stretch | at most 50 ppm/K | 29.9 ppm/K | ss_cold | extracted |
-| ripple | at most 1 % | 0.730 % (0.621 tt, 0.556 ss_cold) | ff_hot | extracted |
+| accuracy | 9.6 to 10.4 uA | 9.862 to 10.221 uA over 29 samples; tt sample 10 not measured (its power-up stopped, on `signoff/pending`) | ff_hot sample 3, ss_cold sample 9 | extracted |
+| precal_spread | reported | 9.246 to 11.040 uA (29 samples) | all samples | extracted |
+| tempco | at most 120 ppm/K | 30.3 ppm/K (23.7 tt, 26.5 ff_hot) | ss_cold | extracted |
+| tempco_stretch | at most 50 ppm/K | 30.3 ppm/K | ss_cold | extracted |
+| ripple | at most 1 % | 0.693 % (0.557 tt, 0.449 ss_cold) | ff_hot | extracted |
 | line_regulation | at most 0.5 %/V | 0.129 %/V | ff_hot | extracted |
 | compliance | at most 0.5 % | 0.0069 % | ff_hot | extracted |
-| settling | at most 25 us | 22.4 us | ss_cold sample 2 | extracted |
-| power | at most 400 uW | 203.1 uW | tt | extracted |
+| settling | at most 25 us | 22.8 us | ss_cold | extracted |
+| power | at most 400 uW | 201.5 uW | tt | extracted |
 | model_agreement | at most 1 % | not built (pending) | | model |
-| bandgap_loop | at least 45 deg | 47.3 deg (59.1 tt, 62.0 ff_hot) | ss_cold | extracted |
+| bandgap_loop | at least 45 deg | 81.4 deg at ss_cold, 91.6 at tt; ff_hot not measured (no operating point, on `signoff/pending`) | ss_cold | extracted |
 | vi_loop | at least 45 deg | 59.1 deg (65.0 ss_cold) | ff_hot | extracted |
-| startup | at most 1 % | 0.022 % | tt, 1 us ramp | extracted |
-| startup_release | at most 100 nA | 1.91 nA | ss_cold, 1 us ramp | extracted |
-| npn_junctions | at most 1.5 V | 0.881 V | ss_cold, 1 us ramp | extracted |
+| startup | at most 1 % | 0.238 % | ss_cold, 1 us ramp | extracted |
+| startup_release | at most 100 nA | 1.85 nA | ss_cold, 1 us ramp | extracted |
+| npn_junctions | at most 1.5 V | 0.871 V | ss_cold, 1 us ramp | extracted |
 | supply_good (project) | 2.75 to 3.0 V on the 1 ms ramp | 2.899 to 2.927 V | ff_hot to ss_cold | extracted |
 | trim_gates | at most 0.5 % | 0.214 % | ff_hot | extracted |
 | logic_bench | 0 failures | not built (pending) | | |
@@ -84,30 +80,32 @@ samples at each of tt, ss_cold and ff_hot.
 | flow_setup, flow_hold, flow_route | slack at least 0 ns, 0 violations | not built (pending) | | |
 | comparator rows (project) | 0 wrong, at most 31.25 ns, at most 10 nA, 0 level-up failures | 0, 2.41 ns, 0.92 nA, 0 | every corner, VDDA 3.0/3.3/3.6 V | extracted |
 
-In the run of f8b2e07 the cal bench at tt ends at code 33 (100001) with DONE
-high, IOUT 10.046 uA at 1.5 V, DONE 20.6 us after the end of the 10 us supply
-ramp and 203 uW. At ss_cold it ends at code 25 and 10.140 uA, at ff_hot at
-code 42 and 9.968 uA. DONE now comes 2 to 4 us later than before the
-supply-good check, because ready waits for the timer once the supply is good.
+The cal bench at tt ends at code 33 (100001) with DONE high, IOUT 10.046 uA
+at 1.5 V, DONE 21.0 us after the end of the 10 us supply ramp and 201 uW. At
+ss_cold it ends at code 25 and 10.140 uA, at ff_hot at code 42 and 9.968 uA.
+The trim step is about 1 %, larger than the spread of the mismatch samples
+around their corner, so most samples end on their corner's code or the next.
 
-That run did not pass. Some power-ups of the tempco bench (at all three
-corners) and one of the psrr bench's trim search (ff_hot) stopped with
-"timestep too small" at an npn between 9.2 and 10.2 us, as VDDA passed the
-supply-good trip, and the bgloop bench at tt refused an operating point whose
-loop gain started at +172 deg. The three stopped tempco points of ff_hot ran
-through in a deck of their own once the supply-good and timer-release edges
-were slowed (commit b20d273), and the figures of that commit are in the
-table. The run was stopped after the models configuration, so the crossing
-configuration and the sense resistor's were not part of it.
+Not met or not measured in that run:
 
-The crossing configuration and the drawn blocks:
+- accuracy, tt sample 10: the power-up stopped with "timestep too small" at
+  a bandgap npn 2.3 us into the run (VDDA 0.43 V). Such stops are a hazard of
+  ngspice with this circuit whose cause is not found (doc/failures.rst).
+- bandgap_loop at ff_hot: no DC operating point converges for the AC run,
+  and the bench refuses ngspice's transient fallback, whose AC results the
+  circuit does not have (doc/failures.rst).
+- startup_crossed at ss_cold_bcs_3v3 on the 1 us ramp: VREF 3.37 % off at the
+  deadline. The 60 kohm Miller zero resistor, which the bandgap loop needs at
+  ss_cold, slows the start-up there; with 30 kohm the same deck reads 0.036 %.
 
-| configuration | result | run |
-|---|---|---|
-| signoff/bandgap.toml | SIGNOFF PASS: DRC, LVS, our extraction, the planted emitter fault caught by LVS, balance VREF 1.1932 to 1.2046 V | clean-clone run of f8b2e07 |
-| signoff/sense_resistor.toml | SIGNOFF PASS: DRC, LVS, our extraction, RS at code 32, steps and gate share | `signoff run` of the working tree at f8b2e07 |
-| signoff/pyrcal_crossings.toml | every start-up of the 1, 10 and 1000 us ramps at the four crossing corners met (worst 0.71 % at ss_hot_bcs, 1 us ramp), ready at 2.90 to 2.95 V on the 1 ms ramp, trim gates at most 0.373 %; tempco_crossed not measured (one power-up stopped, on `signoff/pending`) | `signoff sim` of its startup and trim benches at b20d273 (schematic), doc/crossings.rst |
-| layout/check_rules.py | LU.b and the wide-line spacing rules met on both blocks (LU.b at most 2.1 and 5.4 um) | clean-clone run of f8b2e07 |
+The crossing configuration and the drawn blocks, same run:
+
+| configuration | result |
+|---|---|
+| signoff/bandgap.toml | SIGNOFF PASS: DRC, LVS, our extraction, the planted emitter fault caught by LVS, balance VREF 1.1932 to 1.2046 V |
+| signoff/sense_resistor.toml | SIGNOFF PASS: DRC, LVS, our extraction, RS at code 32 109.06 to 127.85 kohm, steps 0.982 to 1.029 LSB, gate share at most 0.214 % |
+| signoff/pyrcal_crossings.toml | SIGNOFF FAIL on startup_crossed (above, now pending); release at most 44.3 nA, npn junctions at most 0.950 V, ready at 2.898 to 2.953 V on the 1 ms ramp, trim gates at most 0.373 %, tempco 81.4 ppm/K at ss_cold_bcs (schematic) |
+| layout/check_rules.py | LU.b and the wide-line spacing rules met on both blocks (LU.b at most 2.1 and 5.4 um) |
 
 ## Blocks and ports
 
@@ -197,12 +195,14 @@ On a fresh machine, the calibration bench at the typical corner and the tests:
 layouts and our extraction), runs the tests and the rule script, and then
 `signoff run` on every configuration in signoff/, printing the time of each.
 
-In the clean-clone run of commit f8b2e07, which shared the machine with up to
-six record runs, the build, tests and rule script took about 3 min,
-signoff/bandgap.toml 23 s and signoff/pyrcal.toml 64 min, most of it the 33
-cal runs (three corners and 30 mismatch samples) at about 14 min for each
-batch of eight, against 5 min 20 s for one cal run on schematics in the CI
-run of commit 96a43d9. The whole run is above its 30 minute aim.
+`.ci/run` runs the configurations side by side. In the clean-clone run of
+commit 32e37da the whole run took 48 min 20 s on 8 cores: signoff/bandgap.toml
+53 s, signoff/sense_resistor.toml 100 s, signoff/pyrcal_crossings.toml
+1231 s and signoff/pyrcal.toml 2855 s, all but the first minutes of it
+overlapping. Most of the models configuration is the 33 cal runs, whose host
+clock's breakpoints cost 2.6 times the time points of a clock without them
+(doc/failures.rst), then the tempco runs with their 5 ns steps. The whole run
+is above its 30 minute aim.
 
 Other make targets: `make crossings` and `make records` run the cases outside
 CI that doc/crossings.rst records, and `make signoff` runs every
