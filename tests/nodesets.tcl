@@ -22,7 +22,7 @@ set cases {
 
 set failed 0
 dict for {name expected} $cases {
-    set path [file join $here cases $name.raw]
+    set path [file join $here cases $name.txt]
     if {[catch {nodeset_lines [raw_last_voltages $path]} result]} {
         set seen "error: $result"
         set pass [expr {$expected eq "error"}]
