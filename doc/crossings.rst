@@ -210,6 +210,55 @@ Misses and stops
   new bench (a Newton operating point seeded by a power-up) are recorded
   below where they were run.
 
+Bandgap loop with the new bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim records/pyrcal_records.toml bgloop`` at the ten corners of
+``make crossings``, on commit de49ddb with the 60 kohm Miller zero resistor
+and the extracted core (bench/bgloop.tcl: the operating point by Newton from
+the nodesets of a power-up):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - margin
+     - unity gain
+   * - ss_cold
+     - 81.4 deg
+     - 1.07 MHz
+   * - ss_cold_3v6
+     - 79.5 deg
+     - 1.24 MHz
+   * - ff_hot_3v0
+     - not measured (no operating point)
+     -
+   * - ff_cold_3v0
+     - 84.2 deg
+     - 0.92 MHz
+   * - ss_bcs_cold
+     - 80.4 deg
+     - 0.84 MHz
+   * - ss_bcs_room
+     - 85.2 deg
+     - 0.73 MHz
+   * - ss_bcs_hot
+     - 85.7 deg
+     - 0.61 MHz
+   * - ff_wcs_cold
+     - 76.2 deg
+     - 1.49 MHz
+   * - ff_wcs_room
+     - 89.1 deg
+     - 1.25 MHz
+   * - ff_wcs_hot
+     - not measured (no operating point)
+     -
+
+At both fast and hot corners, as at the locked ff_hot, Newton and gmin
+stepping find no DC operating point from the power-up's nodesets, so the
+margin there is missing (``signoff/pending``).
+
 Long calibration cases
 ----------------------
 
