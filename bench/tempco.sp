@@ -12,8 +12,8 @@ set num_threads=1
 set t_step = 10n
 set t_settle = 25u
 * largest step 5 ns: power-ups with 50 ns steps stopped with "timestep too
-* small" at an npn while VDDA passed 0.7 to 1.2 V (doc/failures.rst), and none
-* with 4 or 5 ns steps (cal and ripple runs) has
+* small" at an npn while VDDA passed 0.7 to 1.2 V far more often than those
+* with 4 or 5 ns steps (doc/failures.rst)
 set t_max = 5n
 set t_from = 23u
 save i(vout) v(rext) v(xdut.vcmp)
