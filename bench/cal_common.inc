@@ -3,8 +3,12 @@
 
 .param rext_ohm=120k cpad=2p
 
-* host clock and reset, 32 MHz with 0.5 ns edges
-vclk clk_src 0 pulse(0 {vddd} 0 0.5n 0.5n 15.125n 31.25n)
+* host clock and reset
+* The clock is a 32 MHz step function of time, which sets no breakpoints: the
+* pulse source's four breakpoints a cycle cost 2.6 times the time points of a
+* run. Its edges are steps, so no time point falls between the input bridge's
+* thresholds, where a smooth clock was counted twice (doc/failures.rst).
+bclk clk_src 0 v = {vddd} * u(sin(2 * pi * 32e6 * time))
 rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 {t_reset} 0 {t_reset + 0.5n} {vddd})
 rrst rst_src rst_n 100

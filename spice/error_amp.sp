@@ -44,9 +44,10 @@ xm5 out x vss vss sg13_hv_nmos w=6u l=2u
 xm6 out bias vdda vdda sg13_hv_pmos w=2u l=4u m=6
 
 * Miller compensation
-* rz about 60 kohm puts the zero near the 0.7 to 1 MHz crossover, for a
-* margin above 45 degrees in the cold
-xrz x xz vss rppd w=0.5u l=120u
+* rz about 45 kohm puts the zero near 0.65 MHz, under the 0.6 to 0.9 MHz
+* crossover: above 60 degrees in the cold; 30 kohm left 41 degrees at
+* ss_cold, and 60 kohm slowed the 1 us start-up at ss, -40 C, res bcs
+xrz x xz vss rppd w=0.5u l=90u
 xcc xz out cap_cmim w=60u l=60u
 
 * wire load

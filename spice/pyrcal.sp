@@ -73,6 +73,8 @@ xbuf_done done l_done vddd vss sg13g2_buf_1
 
 * The bridge thresholds follow VDDD at each corner.
 .model pyrcal_read adc_bridge in_low={0.4*vddd} in_high={0.6*vddd}
-.model pyrcal_drive dac_bridge out_low=0 out_high={vddd} t_rise=0.3n t_fall=0.3n
+* The logic's outputs reach the buffers with 1 ns edges, which the
+* sg13g2_buf_1 cells sharpen.
+.model pyrcal_drive dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
 .model pyrcal_logic d_cosim simulation="ivlng" sim_args=["pyrcal_cal.vvp"]
 .ends pyrcal
