@@ -62,6 +62,8 @@ crossings: all
 	done; exit $$status
 
 # long calibration cases, one line each: bench, corner and settings
+# The 800 mV dip takes VDDA under the supply-good trip, so ready falls and the
+# search starts again; that run goes on to 60 us.
 RECORD_CASES := \
 	cal_supply_hold:tt: \
 	cal_slow_ramp:ff_hot: \
@@ -73,7 +75,7 @@ RECORD_CASES := \
 	cal:tt:vddd_start=15e-6,t_reset=16.2e-6 \
 	cal:tt:vdda_start=5e-6,ramp_end=15e-6,t_reset=15.2e-6,t_stop=43e-6 \
 	cal:tt:dip_v=0.3,dip_at=19.8e-6 \
-	cal:tt:dip_v=0.8,dip_at=19.8e-6
+	cal:tt:dip_v=0.8,dip_at=19.8e-6,t_stop=60e-6
 
 records: all
 	mkdir -p build/records

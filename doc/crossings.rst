@@ -54,8 +54,8 @@ on the 1 ms ramp), ``trim_gates_crossed`` (at most 0.5%) and
 ``tempco_crossed`` (at most 120 ppm/K at ss_cold_bcs). The figures of the
 last CI run are in the README.
 
-``signoff sim signoff/pyrcal_crossings.toml startup`` of commit b20d273
-(schematic, on the working tree) read these start-ups:
+In the clean-clone CI run of commit 7d9275b (schematics, 45 kohm Miller zero
+resistor) the start-ups read:
 
 .. list-table::
    :header-rows: 1
@@ -65,24 +65,29 @@ last CI run are in the README.
      - injection left, worst
      - VDDA at ready, 1 ms ramp
    * - ss_cold_bcs
-     - 0.016 / 0.0029 / 0.0000 %
-     - 1.25 nA
+     - 0.040 / 0.0026 / 0.0000 %
+     - 1.27 nA
      - 2.932 V
    * - ss_cold_bcs_3v3
-     - 0.036 / 0.0029 / 0.0000 %
-     - 0.77 nA
+     - 0.014 / 0.0020 / 0.0000 %
+     - 0.66 nA
      - 2.934 V
    * - ff_cold
-     - 0.011 / 0.0038 / 0.0000 %
-     - 0.66 nA
+     - 0.020 / 0.0030 / 0.0000 %
+     - 0.64 nA
      - 2.898 V
    * - ss_hot_bcs
-     - 0.71 / 0.0043 / 0.0001 %
-     - 13.4 nA
+     - 0.78 / 0.0044 / 0.0001 %
+     - 12.6 nA
      - 2.953 V
 
-The trim gates' share at the same corners (``signoff sim`` of the trim bench
-of b20d273) was at most 0.373% at VDDA 3.0 V and 0.254% at 3.6 V, both at ss_hot_bcs. At
+With the 60 kohm resistor of commits d0083b7 to de49ddb the 1 us start-up at
+ss_cold_bcs_3v3 read 3.37 % and missed (doc/failures.rst); the earlier 30
+kohm resistor read 0.036 % there but left the loop below 45 deg at ss_cold.
+
+The trim gates' share at the same corners (the same CI run, and
+``signoff sim`` of the trim bench of b20d273 before it) was at most 0.373% at
+VDDA 3.0 V and 0.254% at 3.6 V, both at ss_hot_bcs. At
 2.75 V the share there is 0.494% and at 2.70 V 0.532%, which sets the lower
 limit of the supply-good row.
 
@@ -93,7 +98,8 @@ temperatures of the box sweep and the 60 kohm Miller zero resistor of commit
 d0083b7 the sweep ran through: 81.4 ppm/K at code 42 (``signoff sim
 signoff/pyrcal_crossings.toml tempco`` on the working tree before that
 commit, schematic), against the 120 ppm/K limit. The row ``tempco_crossed``
-left ``signoff/pending``.
+left ``signoff/pending``. With the 45 kohm resistor the CI run of commit
+7d9275b read the same 81.4 ppm/K.
 
 Shortest bench of each block
 ----------------------------
@@ -104,13 +110,9 @@ core and sense resistor extracted. The corners are ss_cold (3.0 V) and
 ss_cold_3v6 (3.6 V) for slow and cold, ff_hot_3v0 and ff_cold_3v0 for fast at
 low supply, and ss with res and cap bcs and hbt wcs (ss_bcs, 3.0 V) and ff
 with res and cap wcs and hbt bcs (ff_wcs, 3.6 V) at -40, 27 and 85 C for
-passives against transistors. ``make crossings`` started on commit 7cf7994.
-The extraction that leaves out the dummy npn (commit fb31358) was built while
-it ran, so its startup runs used the netlist with the dummies and the later
-benches the one without, and the two stopped start-ups were run again on
-fb31358. The sense resistor was then still simulated from signoff's own
-extraction, before our extraction left out capacitors under 0.1 fF (commit
-f8b2e07), and this run was not repeated after that change. It printed:
+passives against transistors. ``make crossings SIM_JOBS=3`` on commit
+7d9275b (45 kohm Miller zero resistor, step-function host clock; the working
+tree differed only in doc/failures.rst) printed:
 
 .. list-table::
    :header-rows: 1
@@ -122,63 +124,63 @@ f8b2e07), and this run was not repeated after that change. It printed:
      - trim gates
      - line / compliance
    * - ss_cold
-     - 0.005% / 0.40 nA
-     - 50.2 deg
-     - 66.7 deg
+     - 0.0032% / 0.40 nA
+     - 66.4 deg
+     - 65.0 deg
      - 0.200%
-     - 0.102 %/V / 0.0035%
+     - 0.125 %/V / 0.0034%
    * - ss_cold_3v6
-     - 0.004% / 0.20 nA
-     - 46.6 deg
-     - 66.6 deg
+     - 0.019% / 0.35 nA
+     - 68.3 deg
+     - 65.0 deg
      - 0.136%
-     - 0.102 %/V / 0.0167%
+     - 0.125 %/V / 0.0167%
    * - ff_hot_3v0
-     - 0.003% / 0.37 nA
-     - stopped (operating point)
-     - 61.0 deg
+     - 0.0030% / 0.37 nA
+     - not measured (no operating point)
+     - 59.2 deg
      - 0.297%
      - 0.129 %/V / 0.0023%
    * - ff_cold_3v0
-     - 0.003% / 0.26 nA
-     - 49.6 deg
-     - 60.8 deg
+     - 0.0031% / 0.26 nA
+     - 66.6 deg
+     - 59.0 deg
      - 0.185%
-     - 0.083 %/V / 0.0029%
+     - 0.082 %/V / 0.0029%
    * - ss_bcs_cold
-     - 0.002% / 0.29 nA (second run)
-     - stopped (operating point)
-     - 61.5 deg
+     - 0.0024% / 0.31 nA
+     - 62.8 deg
+     - 59.7 deg
      - 0.234%
      - 0.121 %/V / 0.0031%
    * - ss_bcs_room
-     - 0.003% / 0.35 nA (second run)
-     - 55.7 deg
-     - 61.7 deg
+     - 0.0019% / 0.35 nA
+     - 69.2 deg
+     - 59.9 deg
      - 0.303%
-     - 0.154 %/V / 0.0024%
+     - 0.153 %/V / 0.0024%
    * - ss_bcs_hot
-     - 0.005% / 0.53 nA
-     - 59.3 deg
-     - 61.8 deg
+     - 0.0044% / 0.53 nA
+     - 71.4 deg
+     - 60.0 deg
      - 0.373%
      - 0.183 %/V / 0.0023%
    * - ff_wcs_cold
-     - 0.001% / 0.20 nA
-     - 49.3 deg
-     - 66.0 deg
+     - 0.0008% / 0.20 nA
+     - 72.0 deg
+     - 64.3 deg
      - 0.115%
-     - stopped ("timestep too small")
+     - 0.103 %/V / 0.0167%
    * - ff_wcs_room
-     - 0.001% / 0.24 nA
-     - 59.1 deg
-     - 66.0 deg
+     - 0.0011% / 0.24 nA
+     - 79.5 deg
+     - 64.3 deg
      - 0.149%
-     - 0.097 %/V / 0.0112%
+     - 0.089 %/V / 0.0112%
    * - ff_wcs_hot
-     - 0.002% / 0.31 nA
-     - 63.3 deg
-     - 65.8 deg
+     - 0.0016% / 0.31 nA
+     - not measured (no operating point)
+     - 64.1 deg
      - 0.182%
      - 0.123 %/V / 0.0084%
 
@@ -190,74 +192,26 @@ The comparator bench ran at each of the ten corners at VDDA 3.0, 3.3 and
 Misses and stops
 ~~~~~~~~~~~~~~~~
 
-- The 10 us start-up at ss_bcs_cold and ss_bcs_room stopped with "timestep
-  too small" at an npn of the extracted core while our extraction still kept
-  the 48 dummy npn of the array's ring. With the dummies left out (see
-  doc/failures.rst) the same runs read the figures in the table.
-- The bandgap loop's operating point was not found at ff_hot_3v0 and
-  ss_bcs_cold (ngspice's transient fallback stopped). These margins are
-  missing, and a second run of both is recorded below.
-- dcsweep at ff_wcs_cold stopped with "timestep too small" at an npn of the
-  extracted core 3.6 us into its power-up, in both runs, so its line and
-  compliance figures are missing there.
-- The bandgap loop margins at the cold crossings (46.6 to 50.2 deg) are close
-  to the 45 deg limit. A 60 kohm Miller zero resistor in place of 30 kohm
-  raised them to 78 to 83 deg in single ngspice runs of the same decks.
-- Every bgloop margin of this table came from the deck that commit d0083b7
-  replaced. Its operating point could come from ngspice's transient
-  fallback, which doc/failures.rst shows to give AC results that the circuit
-  does not have, so these margins are not to be trusted. The margins of the
-  new bench (a Newton operating point seeded by a power-up) are recorded
-  below where they were run.
+- bgloop at ff_hot_3v0 and ff_wcs_hot: no DC operating point converges, as
+  at the locked ff_hot; ngspice's transient fallback ended in the zero state
+  ("operating point not conducting") and the bench refused it. These two
+  margins are missing (``signoff/pending`` holds the locked corner).
+- The run ends with make's error for those two and for the project row
+  ``supply_good``, which ``records/pyrcal_records.toml`` takes from
+  signoff/pyrcal.toml for the 1 ms ramp. Here the start-up ran on the 10 us
+  ramp, where ready rises after the ramp, so the row read the full VDDA
+  (2.999 to 3.599 V, four corners at 3.6 V above its 3.0 V bound). It does
+  not judge this run; ready on the 1 ms ramp is the row
+  ``supply_good_crossed`` in CI (2.898 to 2.953 V).
+- No run stopped with "timestep too small". dcsweep at ff_wcs_cold, which
+  stopped in both runs before commit d0083b7, ran through.
 
-Bandgap loop with the new bench
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-``signoff sim records/pyrcal_records.toml bgloop`` at the ten corners of
-``make crossings``, on commit de49ddb with the 60 kohm Miller zero resistor
-and the extracted core (bench/bgloop.tcl: the operating point by Newton from
-the nodesets of a power-up):
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - margin
-     - unity gain
-   * - ss_cold
-     - 81.4 deg
-     - 1.07 MHz
-   * - ss_cold_3v6
-     - 79.5 deg
-     - 1.24 MHz
-   * - ff_hot_3v0
-     - not measured (no operating point)
-     -
-   * - ff_cold_3v0
-     - 84.2 deg
-     - 0.92 MHz
-   * - ss_bcs_cold
-     - 80.4 deg
-     - 0.84 MHz
-   * - ss_bcs_room
-     - 85.2 deg
-     - 0.73 MHz
-   * - ss_bcs_hot
-     - 85.7 deg
-     - 0.61 MHz
-   * - ff_wcs_cold
-     - 76.2 deg
-     - 1.49 MHz
-   * - ff_wcs_room
-     - 89.1 deg
-     - 1.25 MHz
-   * - ff_wcs_hot
-     - not measured (no operating point)
-     -
-
-At both fast and hot corners, as at the locked ff_hot, Newton and gmin
-stepping find no DC operating point from the power-up's nodesets, so the
-margin there is missing (``signoff/pending``).
+Earlier runs of this target, on commits 7cf7994 and fb31358 with the first
+bgloop deck and the 30 kohm resistor, read margins of 46.6 to 63.3 deg. That
+deck could take its operating point from ngspice's transient fallback, so
+those margins are not to be trusted (doc/failures.rst); the 60 kohm resistor
+of commit de49ddb read 76.2 to 89.1 deg with the present deck, and slowed the
+cold start-up (above).
 
 Long calibration cases
 ----------------------
@@ -269,17 +223,89 @@ VDDD 5 us after VDDA and 5 us before it, and with dips of 300 and 800 mV
 through bit 3's strobe, and then 40 mismatch samples at tt. Each is one
 ``signoff sim`` of ``records/pyrcal_records.toml`` with the extracted blocks.
 
-Only the first case has a result from the present design (commit f8b2e07):
-with VDDA held at 2.05 V the search waited for the supply. The first strobe
-came at 57.2 us, after VDDA had passed the supply-good trip near 46.8 us and
-the ready timer had run, and the search ended at code 33 (100001) with DONE
-high and IOUT 10.046 uA, the same code and current as the cal bench at tt in
-the CI run of the same commit. Before the supply-good check the same case
-ended one step high.
+``make records SIM_JOBS=8`` on commit 7d9275b (the working tree differed in
+docs alone; extracted core and sense resistor) printed, with DONE counted
+from the end of the supply ramp:
 
-The other cases were not finished in this round. A first attempt ran the
-eleven cases at once beside ``make crossings`` on signoff's extraction of the
-sense resistor, and nine of them hit the cal bench's 30 minute limit; a second
-attempt of the 100 us ramp and of the 40 mismatch samples was stopped to leave
-the machine to a CI run. They stay to be run with ``make records``. The
-previous design passed the pad, REXT, sf, fs, supply-order and dip cases.
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - code
+     - IOUT
+     - DONE
+     - note
+   * - VDDA held at 2.05 V to 40 us, then raised (tt)
+     - 33
+     - 10.046 uA
+     - 59.8 us
+     - the first strobe came at 57.6 us, once VDDA had passed the
+       supply-good trip and the ready timer had run
+   * - 100 us ramp, RST_N at 2 us (ff_hot)
+     - 42
+     - 9.968 uA
+     - 2.6 us
+     - the first strobe at 90.4 us, VDDA about 3.25 V, so the search ran
+       inside the supply range; the same code and current as the cal bench
+       at ff_hot
+   * - REXT -3 % (tt)
+     - 30
+     - 10.349 uA
+     - 21.0 us
+     - IOUT +3.02 %, as a reference set by REXT should
+   * - REXT +3 % (tt)
+     - 36
+     - 9.755 uA
+     - 21.0 us
+     - IOUT -2.90 %
+   * - 5 pF pad (tt)
+     - 33
+     - 10.047 uA
+     - 21.0 us
+     -
+   * - sf
+     - 33
+     - 10.046 uA
+     - 21.1 us
+     -
+   * - fs
+     - 33
+     - 10.047 uA
+     - 20.8 us
+     -
+   * - VDDD 5 us after VDDA (tt)
+     - 33
+     - 10.046 uA
+     - 24.3 us
+     - RST_N released 0.2 us after VDDD, at 16.2 us
+   * - VDDA 5 us after VDDD (tt)
+     - 33
+     - 10.046 uA
+     - 21.0 us
+     -
+   * - 300 mV dip through bit 3's strobe (tt)
+     - 33
+     - 10.046 uA
+     - 21.0 us
+     - ready stayed high
+   * - 800 mV dip through bit 3's strobe (tt)
+     - 33
+     - 10.046 uA
+     - 32.4 us
+     - VDDA fell to 2.5 V, under the supply-good trip, and the search
+       started again; the settling row does not apply to this case
+
+The 800 mV dip first ran to the cal bench's 36 us end, before the search
+that started again had finished, and measured nothing; the case now runs to
+60 us (Makefile), and the table gives that run, made by hand with the same
+``signoff sim`` command and settings on the same commit.
+
+40 mismatch samples at tt (the same run): after calibration IOUT was 9.808
+to 10.209 uA, mean 10.031 uA and sigma 0.096 uA (0.96 %); before calibration,
+at the reset code, 9.715 to 10.235 uA, mean 10.031 uA and sigma 0.112 uA. 31
+samples ended at code 32, five at 31 and four at 33. At tt the calibration
+narrows the spread little: the trim step is about 1 %, the size of the spread
+itself, and what is left comes from the step and from parts that the search
+does not see (VCMP, which the comparator takes as its reference, the
+comparator's offset and the ratio of the output to the replica leg). This
+record does not separate those shares.

@@ -155,8 +155,8 @@ today. "Not yet" names the part of the work that will cover it.
      - The base runs on metal5 row buses away from the emitter tracks, 138 fF
        extracted. Read from a true DC operating point (row 16), the extracted
        core with the 30 kohm Miller zero resistor kept 53.8 deg at tt and
-       41.2 at ss_cold. The resistor is now 60 kohm: 91.6 deg at tt and 81.4
-       at ss_cold (``signoff sim`` of bgloop before commit d0083b7).
+       41.2 at ss_cold. The resistor is now 45 kohm (row 18): 74.4 deg at tt
+       and 66.4 at ss_cold (clean-clone CI run of commit 7d9275b).
      - ``bandgap_loop`` row on the extracted core (CI); ff_hot not measured,
        on ``signoff/pending`` (row 16)
    * - 15
@@ -167,11 +167,11 @@ today. "Not yet" names the part of the work that will cover it.
        the configurations side by side. Our extraction leaves out capacitors
        under 0.1 fF and shorted dummies (trim bench 520 to 50 s); the tempco
        sweep has 11 temperatures in place of 27; the cal tail is 2 us
-       shorter. The 33 cal runs with the host clock's breakpoints are most of
-       the time. A clock without breakpoints took 2.6 times fewer time
-       points, but stopped every ss_cold calibration until the logic's output
-       edges were slowed (doc/failures.rst); it is not in.
-     - ``.ci/run``; the 30 minute aim is not met (see the README)
+       shorter. The host clock is a step function of time without
+       breakpoints, with the logic's output edges at 1 ns (doc/failures.rst),
+       which cut the whole run from 47.5 to 35.5 min. The benches start
+       longest first.
+     - ``.ci/run``, which prints the time of each configuration (README)
    * - 16
      - The bandgap loop bench left its operating point to ngspice, whose
        last fallback, a transient operating point, gives an AC analysis that
@@ -194,4 +194,14 @@ today. "Not yet" names the part of the work that will cover it.
      - Our extraction writes capacitors in sorted order, so every build is
        the same. The held-code benches take 5 ns steps, the start-up bench
        at most 20 ns; the trim search fails a stopped trial.
-     - every power-up bench in CI; the cause inside ngspice is not found
+     - every power-up bench in CI; the cause inside ngspice is not found.
+       The calibration that stopped this way (tt sample 10) ran through with
+       the step-function clock (clean-clone CI run of commit 7d9275b)
+   * - 18
+     - With the 60 kohm Miller zero resistor the start-up at ss, -40 C,
+       3.3 V, res bcs, hbt wcs on the 1 us ramp rang and left VREF 3.37 %
+       off at the deadline; with 30 kohm the loop kept 41.2 deg at ss_cold.
+     - breaks startup_crossed
+     - 45 kohm (rppd 0.5 x 90 um): 0.014 % there, and 66.4 deg at ss_cold.
+     - rows ``startup_crossed`` (CI, every crossing corner and ramp) and
+       ``bandgap_loop`` (CI); the bgloop crossings of ``make crossings``

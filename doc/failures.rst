@@ -463,7 +463,7 @@ degrees at ss_cold. The bench is now a command bench, bench/bgloop.tcl: a
 power-up gives the nodesets, and the loop-gain deck fails if its operating
 point needs the transient fallback. 41.2 degrees misses the 45 degree limit
 at ss_cold; the Miller zero resistor was raised from 30 to 60 kohm (rppd,
-120 um), which read 91.6 degrees at tt and 81.4 at ss_cold
+120 um; 45 kohm since, see the last notes), which read 91.6 degrees at tt and 81.4 at ss_cold
 (``signoff sim signoff/pyrcal.toml bgloop``, extracted core). At ff_hot no
 operating point converged: Newton and gmin stepping fail from the power-up's
 nodesets, also with every node inside the devices set, a stronger shunt
@@ -492,7 +492,8 @@ the box method allows (bench/sweep_temp.inc gives the bound), and the trim
 search of each power-up bench now also fails a stopped trial. The small
 step does not cure the hazard: in the clean-clone CI run of commit 32e37da one
 calibration (tt sample 10, 4 ns largest step) stopped the same way at 2.3 us,
-VDDA 0.43 V, at a bandgap npn; that sample is on ``signoff/pending``.
+VDDA 0.43 V, at a bandgap npn. The same deck stopped there again in a hand
+run, and ran through with the step-function clock of the next note.
 
 A host clock without breakpoints stopped the calibration runs
 -------------------------------------------------------------
@@ -511,12 +512,24 @@ calibration (the nominal run and ten samples) stopped the same way at
 14.9 us. With the logic's output edges at the bridge slowed from 0.3 to 1
 or 2 ns the same ss_cold run went through to the same code and current (25,
 10.1401 uA; hand runs of that deck), but there was no time left to run all 33
-calibrations with it before the next CI run, so the pulse clock is back and
-the calibration runs cost what they did.
+calibrations with it before the next CI run, so the pulse clock came back
+for that run.
 Slow clock edges are no way out either: a triangle or sine clock sits between
 the bridge's thresholds at some time points, the bridge gives an unknown
 state there, and the logic counts each 0-X-1 passage as two rising edges
-(DONE came after 322 clocks in place of 578).
+(DONE came after 322 clocks in place of 578). A smoothed square wave,
+``vddd (1 + tanh(8 sin(2 pi 32 MHz t))) / 2`` with 1.4 ns edges, did the same
+less often: the deck of tt sample 10 reached DONE 19.9 us after the ramp in
+place of 21.0 us.
+
+The cal bench now has the step-function clock, and the logic's outputs reach
+their buffers through the output bridge with 1 ns edges in place of 0.3 ns
+(spice/pyrcal.sp). The deck of tt sample 10, whose power-up had stopped at
+2.3 us with the pulse clock (above), ran through with it to code 32 and
+10.0642 uA in 222 s (hand run of the CI run folder of commit 32e37da).
+In the clean-clone CI run of commit 7d9275b all 33 calibrations ran through
+(9.862 to 10.221 uA over the 30 samples) and the whole run took 35 min 30 s,
+against 47 min 29 s with the pulse clock.
 
 The 1 ms start-up at ff_cold stopped at the supply-good trip
 ------------------------------------------------------------
@@ -526,3 +539,39 @@ with "timestep too small" at a bandgap npn at 964 us, with VDDA at 2.89 V,
 where the supply-good comparator trips; the other eleven crossing start-ups
 and all trim runs met. The largest step of the start-up bench, 50 ns on the
 long ramps, is now 20 ns.
+
+The 60 kohm Miller zero resistor slowed the cold start-up
+---------------------------------------------------------
+
+With the error amplifier's Miller zero resistor at 60 kohm, the start-up at
+ss, -40 C, 3.3 V, res bcs, hbt wcs on the 1 us ramp left VREF 3.37 % off at
+the deadline (clean-clone CI run of commit 32e37da). Once the core came up,
+VREF rang between 0.97 and 1.23 V for 2 us while the detector rose, and then
+climbed for another 2 us as the boost faded, so it came within 1 % only
+0.4 us after the deadline. With 30 kohm the same deck read 0.036 %, but the
+loop kept 41.2 deg at ss_cold. At 45 kohm (rppd 0.5 x 90 um) the ringing is
+gone, VREF is within 1 % about 3.0 us after the ramp and reads 0.014 % at the
+deadline, every one of the twelve crossing start-ups meets (worst 0.777 % at
+ss, 85 C, 3.0 V, res bcs, 1 us ramp), and the loop keeps 74.4 deg at tt,
+66.4 at ss_cold and 62.8 to 79.5 at seven crossing corners (``signoff sim``
+on the working tree: the start-ups of signoff/pyrcal_crossings.toml on
+schematics, bgloop with the extracted core). The clean-clone CI run of
+commit 7d9275b gave the same figures. The zero now sits near 0.65 MHz, under
+the 0.6 to 0.9 MHz crossover.
+
+The bandgap loop at ff_hot has no operating point
+--------------------------------------------------
+
+At ff_hot (3.6 V, 85 C) the loop-gain deck of bench/bgloop.tcl finds no DC
+operating point, also with the 45 kohm resistor. Besides the attempts of the
+note above, hand runs of the deck tried ngspice's KLU solver, gmin of 1e-15
+and of 1e-10, abstol 1e-10, reltol 1e-3, vntol 1e-4 with abstol 1e-9, 100
+gmin steps, 100 source steps, and no nodesets at all: Newton fails from the
+settled state at once, gmin and source stepping fail, and the transient
+fallback ends in the zero state (VREF 0.05 V). With the start-up block taken
+out of both copies, true gmin stepping converges to VREF = 1.19317 V, the
+power-up's value; taking out any one of its four parts alone (supply-good
+comparator, supply monitor, ready timer, boost and injection) does not help.
+These were diagnostic runs, not a fix; the margin at ff_hot is not measured
+and the row stays on ``signoff/pending``.
+

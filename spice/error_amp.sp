@@ -45,8 +45,8 @@ xm6 out bias vdda vdda sg13_hv_pmos w=2u l=4u m=6
 
 * Miller compensation
 * rz about 45 kohm puts the zero near 0.65 MHz, under the 0.6 to 0.9 MHz
-* crossover: above 60 degrees in the cold; 30 kohm left 41 degrees at
-* ss_cold, and 60 kohm slowed the 1 us start-up at ss, -40 C, res bcs
+* crossover: above 60 degrees in the cold, and the start-up on the 1 us
+* ramp at ss, -40 C, res bcs still meets its deadline
 xrz x xz vss rppd w=0.5u l=90u
 xcc xz out cap_cmim w=60u l=60u
 

@@ -46,35 +46,34 @@ holds it low until 5/12 of VDDA passes VREF (about 2.9 V).
 ## Results
 
 Every figure of this section comes from the clean-clone run of `.ci/run` on
-commit 32e37da, which ended SIGNOFF FAIL on two rows that are now on
-`signoff/pending`. Commit de49ddb adds those rows and changes nothing that
-runs; its clean-clone run of `.ci/run` passed in 47 min 29 s, with
-signoff/bandgap.toml and signoff/sense_resistor.toml at SIGNOFF PASS and the
-other two at SIGNOFF OPEN on the same rows. The bandgap core and the sense resistor are simulated from their
-extracted netlists (capacitance only) and every other block from its
-schematic, which is what "extracted" means in the last column. Accuracy and
-the spread before calibration are over ten mismatch samples at each of tt,
-ss_cold and ff_hot.
+commit 7d9275b, which passed in 35 min 30 s: signoff/bandgap.toml,
+signoff/sense_resistor.toml and signoff/pyrcal_crossings.toml ended SIGNOFF
+PASS, and signoff/pyrcal.toml SIGNOFF OPEN on the rows of `signoff/pending`
+alone (the parts not built yet and the bandgap loop at ff_hot). The bandgap
+core and the sense resistor are simulated from their extracted netlists
+(capacitance only) and every other block from its schematic, which is what
+"extracted" means in the last column. Accuracy and the spread before
+calibration are over ten mismatch samples at each of tt, ss_cold and ff_hot.
 
 | row | limit | figure (worst) | where | netlist |
 |---|---|---|---|---|
 | function_typ | 9.6 to 10.4 uA | 10.046 uA, code 33 | tt | extracted |
 | function | 9.6 to 10.4 uA | 10.140 uA (9.968 to 10.140) | ss_cold | extracted |
-| accuracy | 9.6 to 10.4 uA | 9.862 to 10.221 uA over 29 samples; tt sample 10 not measured (its power-up stopped, on `signoff/pending`) | ff_hot sample 3, ss_cold sample 9 | extracted |
-| precal_spread | reported | 9.246 to 11.040 uA (29 samples) | all samples | extracted |
-| tempco | at most 120 ppm/K | 30.3 ppm/K (23.7 tt, 26.5 ff_hot) | ss_cold | extracted |
-| tempco_stretch | at most 50 ppm/K | 30.3 ppm/K | ss_cold | extracted |
-| ripple | at most 1 % | 0.693 % (0.557 tt, 0.449 ss_cold) | ff_hot | extracted |
+| accuracy | 9.6 to 10.4 uA | 9.862 to 10.221 uA over 30 samples | ff_hot sample 3, ss_cold sample 9 | extracted |
+| precal_spread | reported | 9.246 to 11.040 uA (30 samples) | all samples | extracted |
+| tempco | at most 120 ppm/K | 30.0 ppm/K (23.7 tt, 26.5 ff_hot) | ss_cold | extracted |
+| tempco_stretch | at most 50 ppm/K | 30.0 ppm/K | ss_cold | extracted |
+| ripple | at most 1 % | 0.706 % (0.578 tt, 0.479 ss_cold) | ff_hot | extracted |
 | line_regulation | at most 0.5 %/V | 0.129 %/V | ff_hot | extracted |
 | compliance | at most 0.5 % | 0.0069 % | ff_hot | extracted |
-| settling | at most 25 us | 22.8 us | ss_cold | extracted |
+| settling | at most 25 us | 22.7 us | ss_cold | extracted |
 | power | at most 400 uW | 201.5 uW | tt | extracted |
 | model_agreement | at most 1 % | not built (pending) | | model |
-| bandgap_loop | at least 45 deg | 81.4 deg at ss_cold, 91.6 at tt; ff_hot not measured (no operating point, on `signoff/pending`) | ss_cold | extracted |
-| vi_loop | at least 45 deg | 59.1 deg (65.0 ss_cold) | ff_hot | extracted |
-| startup | at most 1 % | 0.238 % | ss_cold, 1 us ramp | extracted |
+| bandgap_loop | at least 45 deg | 66.4 deg at ss_cold, 74.4 at tt; ff_hot not measured (no operating point, on `signoff/pending`) | ss_cold | extracted |
+| vi_loop | at least 45 deg | 59.1 deg (62.7 tt, 65.0 ss_cold) | ff_hot | extracted |
+| startup | at most 1 % | 0.092 % | ss_cold, 1 us ramp | extracted |
 | startup_release | at most 100 nA | 1.85 nA | ss_cold, 1 us ramp | extracted |
-| npn_junctions | at most 1.5 V | 0.871 V | ss_cold, 1 us ramp | extracted |
+| npn_junctions | at most 1.5 V | 0.875 V | ss_cold, 1 us ramp | extracted |
 | supply_good (project) | 2.75 to 3.0 V on the 1 ms ramp | 2.899 to 2.927 V | ff_hot to ss_cold | extracted |
 | trim_gates | at most 0.5 % | 0.214 % | ff_hot | extracted |
 | logic_bench | 0 failures | not built (pending) | | |
@@ -88,17 +87,10 @@ ss_cold it ends at code 25 and 10.140 uA, at ff_hot at code 42 and 9.968 uA.
 The trim step is about 1 %, larger than the spread of the mismatch samples
 around their corner, so most samples end on their corner's code or the next.
 
-Not met or not measured in that run:
-
-- accuracy, tt sample 10: the power-up stopped with "timestep too small" at
-  a bandgap npn 2.3 us into the run (VDDA 0.43 V). Such stops are a hazard of
-  ngspice with this circuit whose cause is not found (doc/failures.rst).
-- bandgap_loop at ff_hot: no DC operating point converges for the AC run,
-  and the bench refuses ngspice's transient fallback, whose AC results the
-  circuit does not have (doc/failures.rst).
-- startup_crossed at ss_cold_bcs_3v3 on the 1 us ramp: VREF 3.37 % off at the
-  deadline. The 60 kohm Miller zero resistor, which the bandgap loop needs at
-  ss_cold, slows the start-up there; with 30 kohm the same deck reads 0.036 %.
+Not met or not measured in that run: the bandgap loop margin at ff_hot. No
+DC operating point converges there for the AC run, and the bench refuses
+ngspice's transient fallback, which ends in the core's zero state and whose
+AC results the circuit does not have (doc/failures.rst).
 
 The crossing configuration and the drawn blocks, same run:
 
@@ -106,7 +98,7 @@ The crossing configuration and the drawn blocks, same run:
 |---|---|
 | signoff/bandgap.toml | SIGNOFF PASS: DRC, LVS, our extraction, the planted emitter fault caught by LVS, balance VREF 1.1932 to 1.2046 V |
 | signoff/sense_resistor.toml | SIGNOFF PASS: DRC, LVS, our extraction, RS at code 32 109.06 to 127.85 kohm, steps 0.982 to 1.029 LSB, gate share at most 0.214 % |
-| signoff/pyrcal_crossings.toml | SIGNOFF FAIL on startup_crossed (above, now pending); release at most 44.3 nA, npn junctions at most 0.950 V, ready at 2.898 to 2.953 V on the 1 ms ramp, trim gates at most 0.373 %, tempco 81.4 ppm/K at ss_cold_bcs (schematic) |
+| signoff/pyrcal_crossings.toml | SIGNOFF PASS: start-up at most 0.777 % off at the deadline (ss_hot_bcs, 1 us ramp), release at most 12.6 nA, npn junctions at most 0.948 V, ready at 2.898 to 2.953 V on the 1 ms ramp, trim gates at most 0.373 %, tempco 81.4 ppm/K at ss_cold_bcs (schematic) |
 | layout/check_rules.py | LU.b and the wide-line spacing rules met on both blocks (LU.b at most 2.1 and 5.4 um) |
 
 ## Blocks and ports
@@ -198,13 +190,13 @@ layouts and our extraction), runs the tests and the rule script, and then
 `signoff run` on every configuration in signoff/, printing the time of each.
 
 `.ci/run` runs the configurations side by side. In the clean-clone run of
-commit 32e37da the whole run took 48 min 20 s on 8 cores: signoff/bandgap.toml
-53 s, signoff/sense_resistor.toml 100 s, signoff/pyrcal_crossings.toml
-1231 s and signoff/pyrcal.toml 2855 s, all but the first minutes of it
-overlapping. Most of the models configuration is the 33 cal runs, whose host
-clock's breakpoints cost 2.6 times the time points of a clock without them
-(doc/failures.rst), then the tempco runs with their 5 ns steps. The whole run
-is above its 30 minute aim.
+commit 7d9275b the whole run took 35 min 30 s on 8 cores: signoff/bandgap.toml
+57 s, signoff/sense_resistor.toml 110 s, signoff/pyrcal_crossings.toml
+1137 s and signoff/pyrcal.toml 2092 s, all but the first minutes of it
+overlapping. Most of the models configuration is the 33 cal runs, each about
+220 s of one core when it has the core to itself, and the three tempco runs
+with their 5 ns steps, which started last and ran alone for the last 10
+minutes; the benches now start with the longest runs first. CI_TIME_FINAL
 
 Other make targets: `make crossings` and `make records` run the cases outside
 CI that doc/crossings.rst records, and `make signoff` runs every
