@@ -169,9 +169,9 @@ today. "Not yet" names the part of the work that will cover it.
        sweep has 11 temperatures in place of 27; the cal tail is 2 us
        shorter. The host clock is a step function of time without
        breakpoints, with the logic's output edges at 1 ns (doc/failures.rst),
-       which cut the whole run from 47.5 to 35.5 min. The benches start
-       longest first.
-     - ``.ci/run``, which prints the time of each configuration (README)
+       which cut the whole run from 47.5 to 34 to 35.5 min.
+     - ``.ci/run``, which prints the time of each configuration (README);
+       some 4 to 6 minutes above the 30 minute aim
    * - 16
      - The bandgap loop bench left its operating point to ngspice, whose
        last fallback, a transient operating point, gives an AC analysis that

@@ -193,10 +193,12 @@ layouts and our extraction), runs the tests and the rule script, and then
 commit 7d9275b the whole run took 35 min 30 s on 8 cores: signoff/bandgap.toml
 57 s, signoff/sense_resistor.toml 110 s, signoff/pyrcal_crossings.toml
 1137 s and signoff/pyrcal.toml 2092 s, all but the first minutes of it
-overlapping. Most of the models configuration is the 33 cal runs, each about
-220 s of one core when it has the core to itself, and the three tempco runs
-with their 5 ns steps, which started last and ran alone for the last 10
-minutes; the benches now start with the longest runs first. CI_TIME_FINAL
+overlapping. The clean-clone run of commit b3928f1, which printed the same
+figures, took 34 min 0 s (44, 106, 1209 and 2006 s). Most of the models
+configuration is its 33 cal runs, each about 220 s of one core when it has
+the core to itself, which signoff starts first; its three tempco runs, with
+their 5 ns steps, start after them and end the run about 13 minutes later.
+The run is above its 30 minute aim by some 4 to 6 minutes.
 
 Other make targets: `make crossings` and `make records` run the cases outside
 CI that doc/crossings.rst records, and `make signoff` runs every
