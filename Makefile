@@ -62,8 +62,8 @@ crossings: all
 	done; exit $$status
 
 # long calibration cases, one line each: bench, corner and settings
-# The 800 mV dip takes VDDA under the supply-good trip, so ready falls and the
-# search starts again; that run goes on to 60 us.
+# The 800 mV dip takes VDDA under the supply-good trip, and the search starts
+# again, so that run goes on to 60 us.
 RECORD_CASES := \
 	cal_supply_hold:tt: \
 	cal_slow_ramp:ff_hot: \

@@ -195,7 +195,8 @@ Misses and stops
 - bgloop at ff_hot_3v0 and ff_wcs_hot: no DC operating point converges, as
   at the locked ff_hot; ngspice's transient fallback ended in the zero state
   ("operating point not conducting") and the bench refused it. These two
-  margins are missing (``signoff/pending`` holds the locked corner).
+  margins are missing; ``signoff/pending`` holds them as
+  ``bgloop_fast_hot_crossings``, beside the locked corner's row.
 - The run ends with make's error for those two and for the project row
   ``supply_good``, which ``records/pyrcal_records.toml`` takes from
   signoff/pyrcal.toml for the 1 ms ramp. Here the start-up ran on the 10 us
@@ -225,7 +226,8 @@ through bit 3's strobe, and then 40 mismatch samples at tt. Each is one
 
 ``make records SIM_JOBS=8`` on commit 7d9275b (the working tree differed in
 docs alone; extracted core and sense resistor) printed, with DONE counted
-from the end of the supply ramp:
+from the bench's ramp_end (10 us, 100 us for the slow ramp, 15 us when VDDA
+starts 5 us late):
 
 .. list-table::
    :header-rows: 1
@@ -239,8 +241,8 @@ from the end of the supply ramp:
      - 33
      - 10.046 uA
      - 59.8 us
-     - the first strobe came at 57.6 us, once VDDA had passed the
-       supply-good trip and the ready timer had run
+     - VDDA reached 3.3 V at 50 us; the first strobe came at 57.6 us and
+       DONE at 69.8 us, so the search waited for the supply
    * - 100 us ramp, RST_N at 2 us (ff_hot)
      - 42
      - 9.968 uA
@@ -287,13 +289,16 @@ from the end of the supply ramp:
      - 33
      - 10.046 uA
      - 21.0 us
-     - ready stayed high
+     - DONE at the same time as without the dip, so the search did not
+       start again
    * - 800 mV dip through bit 3's strobe (tt)
      - 33
      - 10.046 uA
      - 32.4 us
-     - VDDA fell to 2.5 V, under the supply-good trip, and the search
-       started again; the settling row does not apply to this case
+     - the source dipped to 2.5 V, under the supply-good trip; DONE came
+       11.4 us later than without the dip, the time of a search started
+       again (ready itself was not saved); the settling row does not apply
+       to this case
 
 The 800 mV dip first ran to the cal bench's 36 us end, before the search
 that started again had finished, and measured nothing; the case now runs to

@@ -556,7 +556,8 @@ ss, 85 C, 3.0 V, res bcs, 1 us ramp), and the loop keeps 74.4 deg at tt,
 66.4 at ss_cold and 62.8 to 79.5 at seven crossing corners (``signoff sim``
 on the working tree: the start-ups of signoff/pyrcal_crossings.toml on
 schematics, bgloop with the extracted core). The clean-clone CI run of
-commit 7d9275b gave the same figures. The zero now sits near 0.65 MHz, under
+commit 7d9275b gave the same start-up figures and the same margins at tt and
+ss_cold; ``make crossings`` on that commit gave the same crossing margins. The zero now sits near 0.65 MHz, under
 the 0.6 to 0.9 MHz crossover.
 
 The bandgap loop at ff_hot has no operating point

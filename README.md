@@ -84,8 +84,8 @@ calibration are over ten mismatch samples at each of tt, ss_cold and ff_hot.
 The cal bench at tt ends at code 33 (100001) with DONE high, IOUT 10.046 uA
 at 1.5 V, DONE 21.0 us after the end of the 10 us supply ramp and 201 uW. At
 ss_cold it ends at code 25 and 10.140 uA, at ff_hot at code 42 and 9.968 uA.
-The trim step is about 1 %, larger than the spread of the mismatch samples
-around their corner, so most samples end on their corner's code or the next.
+The trim step is about 1 %, about the spread of the mismatch samples around
+their corner, so most samples end on their corner's code or the next.
 
 Not met or not measured in that run: the bandgap loop margin at ff_hot. No
 DC operating point converges there for the AC run, and the bench refuses
@@ -144,7 +144,9 @@ cells and Magic's IHP device generators. layout/fix_gds.py adds the resistor
 marker layers that Magic leaves out. Each block has a configuration of kind
 analog (signoff/bandgap.toml, signoff/sense_resistor.toml) with DRC, LVS,
 extraction and a row on the block alone, and signoff/pyrcal.toml simulates
-both from their extracted netlists (capacitance only).
+both from their extracted netlists (capacitance only). The sizes are those of
+the GDS that the clean-clone CI run of commit 7d9275b built (signoff printed
+19960 and 20549 um2).
 
 | block | size | array | row of its own |
 |---|---|---|---|
@@ -160,7 +162,8 @@ selft=1 applies, and with self-heating the power-up transients stopped 3 us
 into the ramp. Its 4840 capacitors on the sense resistor, 3943 of them under
 0.1 fF, made the trim bench take 520 s against 50 s with ours, and the
 whole-circuit benches slowed with it. What our extraction leaves out is 6% of
-the sense resistor's capacitance.
+the sense resistor's capacitance. These figures come from runs on the
+working tree before commit f8b2e07 (doc/failures.rst).
 
 layout/check_rules.py measures two of the kit's rules on both GDS files,
 besides the kit's deck that signoff runs: LU.b (every N+ area outside a well
