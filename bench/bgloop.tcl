@@ -13,45 +13,12 @@
 # transient showed the loop negative (doc/failures.rst).
 
 set root [pwd]
+source [file join $root bench command_bench.tcl]
 source [file join $root bench raw_nodesets.tcl]
 
-proc fail {message} {
-    puts "Error: $message"
-    exit 1
-}
-
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists ::env($name)]} {
-        fail "$name is not set; signoff runs this bench"
-    }
-}
-set header $::env(SIGNOFF_HEADER)
-set netlist $::env(SIGNOFF_NETLIST)
-set dir $::env(SIGNOFF_DIR)
+lassign [signoff_paths] header netlist dir
 set circuit [file join $root bench bgloop_circuit.inc]
 set measure [file join $root bench measure_loop.inc]
-
-proc write_file {path text} {
-    set handle [open $path w]
-    puts $handle $text
-    close $handle
-}
-
-# runs ngspice on a deck in the run folder and returns its output; a failed
-# run, or any error line in its output, ends the bench
-proc ngspice {deck} {
-    global dir
-    set log [file rootname $deck].log
-    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
-    set handle [open $log]
-    set output [read $handle]
-    close $handle
-    set errors [regexp -all -inline -line {^.*(?:Error|error:|Timestep too small|aborted).*$} $output]
-    if {$status || [llength $errors]} {
-        fail "[file tail $deck]: [expr {[llength $errors] ? [lindex $errors 0] : $message}]"
-    }
-    return $output
-}
 
 cd $dir
 
