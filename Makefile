@@ -8,7 +8,7 @@ RTL := rtl/pyrcal_cal.sv rtl/pyrcal_cal_cosim.sv
 VVP := build/rtl/pyrcal_cal.vvp
 SIGNOFF_CONFIG := signoff/pyrcal.toml
 
-.PHONY: all rtl lint layout rules test cal-tt crossings records signoff clean
+.PHONY: all rtl lint layout rules test cal-tt flow crossings records signoff clean
 
 all: rtl lint layout
 
@@ -43,6 +43,10 @@ test: all
 # one calibration at the typical corner
 cal-tt: all
 	signoff sim $(SIGNOFF_CONFIG) cal --corner tt --samples 0
+
+# calibration logic through OpenROAD-flow-scripts into build/flow
+flow:
+	tclsh flow/run.tcl
 
 # Runs outside CI, each recorded in doc/crossings.rst. A failed run does not
 # stop the others, and the target fails at its end.

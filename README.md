@@ -78,7 +78,7 @@ calibration are over ten mismatch samples at each of tt, ss_cold and ff_hot.
 | trim_gates | at most 0.5 % | 0.214 % | ff_hot | extracted |
 | logic_bench | 0 failures | not built (pending) | | |
 | logic_reset | 0 unknowns | not built (pending) | | |
-| flow_setup, flow_hold, flow_route | slack at least 0 ns, 0 violations | not built (pending) | | |
+| flow_setup, flow_hold, flow_route | slack at least 0 ns, 0 violations | not in that run (see Calibration logic layout) | | |
 | comparator rows (project) | 0 wrong, at most 31.25 ns, at most 10 nA, 0 level-up failures | 0, 2.41 ns, 0.92 nA, 0 | every corner, VDDA 3.0/3.3/3.6 V | extracted |
 
 The cal bench at tt ends at code 33 (100001) with DONE high, IOUT 10.046 uA
@@ -136,6 +136,61 @@ clocks, the strobe is high for two clocks, and the held decision is read two
 clocks later. A comparator output of 1 means V(REXT) > VCMP, so the current is
 too high and the bit is kept. The reset code is 100000.
 
+## Calibration logic layout
+
+We take rtl/pyrcal_cal.sv through the stock OpenROAD-flow-scripts flow for
+ihp-sg13g2 with the sg13g2_stdcell library, at 32 MHz. flow/run.tcl runs the
+flow with flow/config.mk and flow/pyrcal_cal.sdc, then opens the routed
+database in OpenROAD once for each Liberty corner and reads the figures from
+the reports it writes. `make flow` runs it into build/flow, and signoff runs it
+as the bench `flow` in its own run folder. The flow needs
+OpenROAD-flow-scripts under `$FLOW_HOME` (/opt/orfs/flow when unset) and
+writes nothing there.
+
+The flow repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+corners together, with a hold margin of 0.1 ns. The sign-off timing then loads
+one corner at a time and applies a 5% derate to cells and nets (0.95 early,
+1.05 late). Both corners read the same parasitics, because the platform has one
+set of extraction rules. Power is read at the typical corner (1.2 V, 25 C),
+with inputs toggling in one clock out of ten and the clock toggling every
+cycle.
+
+The constraints are a 31.25 ns clock on clk and budgets of 20% of the period
+on rst_n and on every output. ready and cmp are false paths, because they come
+from the analog part through level shifters and each enters a two-flop
+synchroniser. Note that rst_n is released without a synchroniser of its own.
+The logic tolerates a release that reaches the registers in different
+cycles, since every register of the search holds its reset value until ready
+has passed the synchroniser. The SDC times rst_n as an input from the host's
+clock domain.
+
+| figure | value | where |
+|---|---|---|
+| setup_slack_ns | 24.0273 ns | slow, recovery of count[0] from rst_n |
+| hold_slack_ns | 0.1127 ns | fast, cmp_sync[0] to cmp_sync[1] |
+| route_violations | 0 | detailed router's last iteration |
+| power_uw | 80.97 uW | typical, 32 MHz |
+| area_um2 | 2914 um2 | 29 flip-flops and 157 other cells, 40% of the core |
+
+These figures come from `signoff sim signoff/pyrcal.toml flow` on the working
+tree that added the flow, which took about 1 min 10 s on two cores. That run
+was not part of a CI run. The setup slack is set by the 6.25 ns port budgets,
+and the paths between registers have more. The flow's own setup and hold
+figures were 24.09 and 0.13 ns.
+
+A few settings differ from the platform's defaults:
+- The clock tree keeps to the library's fanout limit of 8 (CTS_CLUSTER_SIZE 8,
+  CTS_BUF_DISTANCE 100), which binds clock buffers too.
+- The platform's tracks miss the cell grid, so flow/make_tracks.tcl puts the
+  Metal1 to Metal5 tracks on the cell pitches (0.48 um in x, 0.42 um in y),
+  and flow/fastroute.tcl sets a layer adjustment of 0.3.
+- The fill has no decap cells, and flow/fill.tcl places it ahead of the
+  detailed router, so the router's DRC report covers it.
+
+The flow's `make lvs` is not run, because it fails as installed. The parsing of
+the reports is in flow/reports.tcl, and its known-answer cases are
+tests/cases/flow_*.txt, run by tests/run.tcl.
+
 ## Drawn blocks
 
 The bandgap core and the sense resistor are drawn by Magic Tcl scripts,
@@ -178,7 +233,8 @@ KLayout's Python module.
 The project needs ngspice with d_cosim and Icarus (ivlng), Icarus Verilog,
 Verilator, yosys with read_slang, Tcl, Magic, Netgen, KLayout with its Python
 module (for layout/check_rules.py and layout/fix_gds.py, taken from
-`$PYTHON_EXE`), the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the
+`$PYTHON_EXE`), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the
+IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the
 sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that every failing item is on the list in
 `signoff/pending`.
@@ -203,8 +259,9 @@ the core to itself, which signoff starts first; its three tempco runs, with
 their 5 ns steps, start after them and end the run about 13 minutes later.
 The run is above its 30 minute aim by some 4 to 6 minutes.
 
-Other make targets: `make crossings` and `make records` run the cases outside
-CI that doc/crossings.rst records, and `make signoff` runs every
+Other make targets: `make flow` takes the calibration logic through
+OpenROAD into build/flow, `make crossings` and `make records` run the cases
+outside CI that doc/crossings.rst records, and `make signoff` runs every
 configuration.
 
 ## Documents
