@@ -19,6 +19,7 @@ module pyrcal_model_cal;
     real vout = 1.5;
     real iout;
     real t_done_us;
+    real i_sum;
     logic clk;
     logic rst_n;
     logic done;
@@ -69,9 +70,15 @@ module pyrcal_model_cal;
             begin
                 wait (done === 1'b1);
                 t_done_us = $realtime / 1e3 - ramp_us;
-                #1000;
+
+                // IOUT averaged over the microsecond after DONE, ripple and all
+                i_sum = 0.0;
+                repeat (200) begin
+                    #5;
+                    i_sum = i_sum + iout;
+                end
                 $display("code = %0d", trim);
-                $display("i_model_ua = %.6f", iout * 1e6);
+                $display("i_model_ua = %.6f", i_sum / 200 * 1e6);
                 $display("t_done_us = %.4f", t_done_us);
                 $finish;
             end
