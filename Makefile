@@ -8,7 +8,7 @@ RTL := rtl/pyrcal_cal.sv rtl/pyrcal_cal_cosim.sv
 VVP := build/rtl/pyrcal_cal.vvp
 SIGNOFF_CONFIG := signoff/pyrcal.toml
 
-.PHONY: all rtl lint layout rules test cal-tt flow crossings records signoff clean
+.PHONY: all rtl lint layout rules test cal-tt flow logic crossings records signoff clean
 
 all: rtl lint layout
 
@@ -38,6 +38,7 @@ lint: $(RTL)
 test: all
 	tclsh tests/run.tcl
 	tclsh tests/nodesets.tcl
+	tclsh tests/logic.tcl
 	$(MAKE) rules-test
 
 # one calibration at the typical corner
@@ -47,6 +48,10 @@ cal-tt: all
 # calibration logic through OpenROAD-flow-scripts into build/flow
 flow:
 	tclsh flow/run.tcl
+
+# the logic inside the model at each corner's figures, and the reset test
+logic:
+	tclsh bench/logic.tcl
 
 # Runs outside CI, each recorded in doc/crossings.rst. A failed run does not
 # stop the others, and the target fails at its end.
