@@ -8,7 +8,7 @@ RTL := rtl/pyrcal_cal.sv rtl/pyrcal_cal_cosim.sv
 VVP := build/rtl/pyrcal_cal.vvp
 SIGNOFF_CONFIG := signoff/pyrcal.toml
 
-.PHONY: all rtl lint layout rules test cal-tt flow logic crossings records signoff clean
+.PHONY: all rtl lint layout rules test cal-tt flow logic crossings records model-records signoff clean
 
 all: rtl lint layout
 
@@ -39,6 +39,7 @@ test: all
 	tclsh tests/run.tcl
 	tclsh tests/nodesets.tcl
 	tclsh tests/logic.tcl
+	tclsh tests/model.tcl
 	$(MAKE) rules-test
 
 # one calibration at the typical corner
@@ -102,6 +103,28 @@ records: all
 	status=0; for log in build/records/case*.log build/records/cal_mismatch.log; do \
 	    cat $$log; [ "$$(cat $${log%.log}.status)" = 0 ] || status=1; \
 	done; exit $$status
+
+# Model records: the model bench at the three corners gives the figures for
+# the long cases, and ten mismatch samples at tt give the spread of the
+# figures for 1000 draws.
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_DRAWS := 1000
+
+model-records: all
+	mkdir -p build/records
+	signoff sim $(RECORDS) model -j 3 --corner tt,ss_cold,ff_hot --samples 0 \
+	    --out build/records/model > build/records/model.log 2>&1 || { cat build/records/model.log; exit 1; }
+	cat build/records/model.log
+	for corner in $(MODEL_CORNERS); do \
+	    echo "model records at $$corner"; \
+	    tclsh model/records.tcl build/records/model/spec/model/$$corner/pyrcal_params.svh \
+	        build/records/model_$$corner || exit 1; \
+	done
+	signoff sim $(RECORDS) model -j $(SIM_JOBS) --corner tt --samples 10 \
+	    --out build/records/model_mismatch > build/records/model_mismatch.log 2>&1 || \
+	    { cat build/records/model_mismatch.log; exit 1; }
+	tclsh model/mismatch.tcl $(MODEL_DRAWS) build/records/model_draws \
+	    build/records/model_mismatch/spec/model/tt_sample_*/pyrcal_params.svh
 
 signoff: all
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done

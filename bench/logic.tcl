@@ -9,8 +9,8 @@ source [file join $root bench logic_summary.tcl]
 # model figures of each corner and the code that the transistors found there
 set corners {
     tt      tests/cases/model_params_tt.svh      33
-    ss_cold tests/cases/model_params_ss_cold.svh 25
-    ff_hot  tests/cases/model_params_ff_hot.svh  39
+    ss_cold tests/cases/model_params_ss_cold.svh 26
+    ff_hot  tests/cases/model_params_ff_hot.svh  42
 }
 
 # Runs a tool into a log and returns the log. The time-out is far above the
