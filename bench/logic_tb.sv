@@ -63,29 +63,15 @@ module logic_tb #(
         return $rtoi((to - from) / CLOCK_NS + 0.5);
     endfunction
 
-    // static transfer of the model at the run's supply and temperature
-    function automatic real drift(input real t, input real tc1, input real tc2);
-        return 1.0 + tc1 * (t - TEMP_C) + tc2 * (t - TEMP_C) * (t - TEMP_C);
-    endfunction
-
-    function automatic real sense_ohm(input logic [5:0] code);
-        real r;
-        r = RS_ZERO_OHM;
-        if (code[0]) r += RS_BIT0_OHM;
-        if (code[1]) r += RS_BIT1_OHM;
-        if (code[2]) r += RS_BIT2_OHM;
-        if (code[3]) r += RS_BIT3_OHM;
-        if (code[4]) r += RS_BIT4_OHM;
-        if (code[5]) r += RS_BIT5_OHM;
-        return r * drift(TEMP_C, RS_TC1, RS_TC2);
-    endfunction
-
+    // static transfer of the model at the run's supply and temperature,
+    // from the model's own resistor and drift functions
     function automatic real replica_amps(input logic [5:0] code);
-        return REPLICA_RATIO * (VREF_V * drift(TEMP_C, VREF_TC1, VREF_TC2) + VI_OFFSET_V) / sense_ohm(code);
+        return REPLICA_RATIO * (VREF_V * dut.drift(TEMP_C, VREF_TC1, VREF_TC2) + VI_OFFSET_V)
+             / dut.sense_resistance(code, TEMP_C);
     endfunction
 
     function automatic real threshold_v();
-        return VCMP_V * drift(TEMP_C, VREF_TC1, VREF_TC2) + CMP_OFFSET_V;
+        return VCMP_V * dut.drift(TEMP_C, VREF_TC1, VREF_TC2) + CMP_OFFSET_V;
     endfunction
 
     function automatic bit above(input logic [5:0] code, input real rext);

@@ -42,7 +42,8 @@ today. "Not yet" names the part of the work that will cover it.
      - A set-reset latch behind the regenerative latch holds the decision
        until the next strobe.
      - comparator bench (+-0.5 mV in both orders, read at the sampling clock);
-       logic bench with a resetting comparator model: not yet (logic bench)
+       logic bench (bench/logic_tb.sv, CI), whose model comparator resets
+       while the strobe is low and holds its decision in a set-reset stage
    * - 4
      - Resistor corners move the rppd body but not its heads, so 0.5 um units
        leave RS at +42 and -38 ppm/K at the outer resistor corners.
@@ -50,7 +51,7 @@ today. "Not yet" names the part of the work that will cover it.
      - Units about 1 um long, with rsil in the ratio fitted to the midpoint of
        the resistor corners.
      - trim bench prints the unit TCs and RS drift, tempco bench at every
-       corner; res_wcs with hbt_bcs outside CI: not yet (corner closure)
+       corner; the tempco bench at res_wcs with hbt_bcs was not run
    * - 5
      - Sections at the VSS end leave the PMOS half of each gate off and couple
        VDDA ripple through its well into RS, and the bottom NMOS sees 3.6 V
@@ -74,7 +75,10 @@ today. "Not yet" names the part of the work that will cover it.
      - minor
      - RST_N is a VDDD-domain signal that the host holds low until VDDD is
        valid.
-     - supply-order cases outside CI: not yet (corner closure)
+     - supply-order cases of ``make records`` (VDDD 5 us after VDDA and
+       VDDA 5 us after VDDD, both code 33 at tt, doc/crossings.rst); the
+       logic bench asserts RST_N mid-search and the reset test holds every
+       output known with the inputs unknown (CI)
    * - 8
      - A 1 ms ramp with the logic running costs over an hour of CPU, and a
        planted fault on a sampled row reruns 33 cal runs.

@@ -1,0 +1,215 @@
+Real-number model
+=================
+
+model/pyrcal_model.sv is the reference written as its equations in
+SystemVerilog, around the real calibration logic rtl/pyrcal_cal.sv. It runs
+in Icarus and in Verilator, and we use it for the cases that are too long for
+CI on transistors. Its figures are not typed in. bench/model.tcl takes them
+from transistor runs at the same corner and writes them to
+``pyrcal_params.svh``, which the model includes as its parameter list.
+
+Equations
+---------
+
+The analog state advances in 5 ns steps. VDDA is split into a slow part
+V\ :sub:`slow` (a 1 us first-order filter) and the rest, the ripple
+V\ :sub:`rip`. With T the temperature and T\ :sub:`0` and VDD the corner's:
+
+- VREF = VREF\ :sub:`0` (1 + a\ :sub:`1` (T - T\ :sub:`0`) + a\ :sub:`2`
+  (T - T\ :sub:`0`)\ :sup:`2`) + k\ :sub:`line` (V\ :sub:`slow` - VDD) +
+  k\ :sub:`rip` V\ :sub:`rip`, once VDDA is above the core's start, and 0
+  below it. VCMP is VREF scaled by the measured tap ratio.
+- RS(code) = (R\ :sub:`0` + sum of the sections whose bit is set) (1 +
+  b\ :sub:`1` (T - T\ :sub:`0`) + b\ :sub:`2` (T - T\ :sub:`0`)\ :sup:`2`).
+  Each section is read from its own code (1, 2, 4 to 32), so its gate's
+  on-resistance is in it.
+- I\ :sub:`sense` = (VREF + V\ :sub:`os`) / RS, with V\ :sub:`os` the offset of
+  the V-to-I amplifier.
+- IOUT = k\ :sub:`out` I\ :sub:`sense` g (1 + g\ :sub:`out` (V\ :sub:`out` -
+  1.5 V)) and I\ :sub:`rep` = k\ :sub:`rep` I\ :sub:`sense` g while the
+  replica is on, where g = 1 + m\ :sub:`line` (V\ :sub:`slow` - VDD) +
+  m\ :sub:`rip` V\ :sub:`rip` is the legs' own supply dependence.
+- The replica node settles into REXT with the time constant REXT (C\ :sub:`pad`
+  + C\ :sub:`node`).
+- The comparator's latch decides V(REXT) > VCMP + V\ :sub:`cmp` a delay after
+  the strobe rises, and resets while the strobe is low. A set-reset stage
+  holds the last decision, which is what the logic reads.
+- ready follows the supply-good trip (rising and falling thresholds) and the
+  core, after the start-up's timer.
+
+The ripple terms take the 1 MHz amplitudes as in phase with VDDA, so the
+ripple cases below are estimates.
+
+Figures from the transistors
+----------------------------
+
+bench/model.tcl runs, at one corner:
+
+1. the held-code trim search of the other held-code benches, which gives the
+   transistors' code;
+2. a held-code run at that code. VDDA starts the core at 2.75 V and crosses
+   the supply-good trip at 0.02 V/us both ways, because the trip comparator
+   lags by about 1 us near its threshold (it read 3.04 V at 0.1 V/us at tt).
+   The run gives VREF, VCMP, V\ :sub:`os`, both leg ratios, the replica
+   node's decay after the replica is switched off, the output conductance
+   (1.5 to 2.0 V), the line figures (a 0.3 V step), the ripple figures (50 mV
+   at 1 MHz for four periods) and the trips and the timer. Its IOUT at
+   1.5 V is the transistors' calibrated current;
+3. the bandgap loop alone at -40, 27 and 85 C, for a\ :sub:`1` and
+   a\ :sub:`2`;
+4. the sense resistor at every code and at code 32 over temperature;
+5. the comparator alone, a DC sweep for its preamplifier's balance and one
+   strobe for its delay.
+
+The model then calibrates itself after a 10 us ramp, as the cal bench does.
+model_agreement holds its current within 1% of the transistors', and the
+project row model_current holds it within 9.6 to 10.4 uA. Since the model
+takes every figure from the circuit, a slip such as a replica device of the
+wrong length moves both currents together. model_agreement cannot see it,
+and model_current does (the fault replica_mirror_length).
+
+The core's start is read where the start-up's detector rises on the
+bench's 5 us ramp to 2.75 V, which is the plateau itself at every corner.
+That figure only matters below the supply-good trip, where ready is low.
+
+The model reproduces the held-code search, which compares V(REXT) with VCMP
+directly. The full transistor calibration, with the comparator's latch and
+the strobe's kick, ended one step lower in two cases: at ss_cold (code 25
+against 26 of the held-code search, CI run of commit 7d9275b) and with REXT
+3% high at tt (code 36 against the model's 37, ``make records`` on 7d9275b).
+In both the replica voltage at the higher code lies within a fraction of a
+millivolt of VCMP, so the comparator's own dynamic offset decides there.
+
+Records
+-------
+
+``make model-records`` runs the model bench at the three corners with
+``records/pyrcal_records.toml`` and the model's long cases for each
+(model/records.tcl), and then ten mismatch samples of the model bench at tt
+for 1000 draws of the figures (model/mismatch.tcl). The tables below come
+from its run on commit dce91ae (working tree with docs only changed), with
+the bandgap core and the sense resistor extracted. DONE is counted from the
+end of the supply ramp (10 us, or 1 ms), so a negative time means DONE came
+before the ramp ended.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - tt code
+     - tt IOUT
+     - ss_cold code
+     - ss_cold IOUT
+     - ff_hot code
+     - ff_hot IOUT
+   * - 10 us ramp
+     - 33
+     - 10.046 uA
+     - 26
+     - 10.032 uA
+     - 42
+     - 9.968 uA
+   * - 1 ms ramp
+     - 33
+     - 10.048 uA
+     - 26
+     - 10.032 uA
+     - 42
+     - 9.973 uA
+   * - REXT -0.1%
+     - 33
+     - 10.046 uA
+     - 26
+     - 10.032 uA
+     - 42
+     - 9.968 uA
+   * - REXT +0.1%
+     - 34
+     - 9.948 uA
+     - 26
+     - 10.032 uA
+     - 42
+     - 9.968 uA
+   * - REXT -3%
+     - 30
+     - 10.354 uA
+     - 23
+     - 10.363 uA
+     - 39
+     - 10.247 uA
+   * - REXT +3%
+     - 37
+     - 9.665 uA
+     - 29
+     - 9.724 uA
+     - 46
+     - 9.619 uA
+   * - pad 0.5 pF
+     - 33
+     - 10.046 uA
+     - 26
+     - 10.032 uA
+     - 42
+     - 9.968 uA
+   * - pad 5 pF
+     - 33
+     - 10.046 uA
+     - 26
+     - 10.032 uA
+     - 42
+     - 9.968 uA
+   * - pad 10 pF
+     - 33
+     - 10.046 uA
+     - 26
+     - 10.032 uA
+     - 43
+     - 9.878 uA
+   * - pad 20 pF
+     - 31
+     - 10.250 uA
+     - 28
+     - 9.824 uA
+     - 43
+     - 9.878 uA
+   * - pad 50 pF
+     - 7
+     - 13.520 uA
+     - 3
+     - 13.271 uA
+     - 15
+     - 13.201 uA
+   * - 50 mV ripple at 1 MHz
+     - 34
+     - 9.948 uA
+     - 26
+     - 10.032 uA
+     - 42
+     - 9.968 uA
+   * - 50 mV ripple at 3 MHz
+     - 34
+     - 9.948 uA
+     - 26
+     - 10.032 uA
+     - 43
+     - 9.878 uA
+   * - 50 mV ripple at 100 kHz
+     - 33
+     - 10.078 uA
+     - 26
+     - 10.030 uA
+     - 42
+     - 9.986 uA
+
+On the 1 ms ramp ready rises at the supply-good trip, about 2.95 V, and the
+search ends before the ramp does at tt and ff_hot (DONE 86 and 165 us before
+its end) and 6.7 us after it at ss_cold, where the supply stops at 3.0 V. The
+whole tolerance of REXT (0.1%) moves the code at tt alone, by one step to
+9.948 uA, because there the replica voltage at code 34 lies 0.4 mV below
+VCMP. The pad can grow to 10 pF at tt and ss_cold before a decision moves,
+and to 5 pF at ff_hot. At 20 pF the replica node has not settled by the
+strobe, and at 50 pF the search ends far off. Ripple of 50 mV during the
+search moves the code by at most one step, and the current stays within
+9.878 to 10.078 uA (the ripple figures are taken as in phase, so these are
+estimates). With ripple the current is averaged over the microsecond after
+DONE.
