@@ -106,7 +106,8 @@ records: all
 
 # Model records: the model bench at the three corners gives the figures for
 # the long cases, and ten mismatch samples at tt give the spread of the
-# figures for 1000 draws.
+# figures for 1000 draws. A sample that stops is left out of the draws, and
+# the target then fails at its end.
 MODEL_CORNERS := tt ss_cold ff_hot
 MODEL_DRAWS := 1000
 
@@ -120,11 +121,12 @@ model-records: all
 	    tclsh model/records.tcl build/records/model/spec/model/$$corner/pyrcal_params.svh \
 	        build/records/model_$$corner || exit 1; \
 	done
-	signoff sim $(RECORDS) model -j $(SIM_JOBS) --corner tt --samples 10 \
-	    --out build/records/model_mismatch > build/records/model_mismatch.log 2>&1 || \
-	    { cat build/records/model_mismatch.log; exit 1; }
+	@status=0; signoff sim $(RECORDS) model -j $(SIM_JOBS) --corner tt --samples 10 \
+	    --out build/records/model_mismatch > build/records/model_mismatch.log 2>&1 || status=1; \
+	cat build/records/model_mismatch.log; \
 	tclsh model/mismatch.tcl $(MODEL_DRAWS) build/records/model_draws \
-	    build/records/model_mismatch/spec/model/tt_sample_*/pyrcal_params.svh
+	    build/records/model_mismatch/spec/model/tt_sample_*/pyrcal_params.svh || status=1; \
+	exit $$status
 
 signoff: all
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done

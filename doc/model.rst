@@ -213,3 +213,23 @@ search moves the code by at most one step, and the current stays within
 9.878 to 10.078 uA (the ripple figures are taken as in phase, so these are
 estimates). With ripple the current is averaged over the microsecond after
 DONE.
+
+Mismatch draws
+--------------
+
+The ten mismatch samples of the model bench at tt (seeds 1 to 10 of
+``signoff sim``) gave the figures' spread. Sample 6 stopped in its trim
+search with "timestep too small" at a bandgap npn 3.4 us into a power-up,
+at VDDA of about 0.8 V (the stop of row 17 of doc/design_review.rst), so
+``make model-records`` ended with an error there. model/mismatch.tcl was
+then run by hand on the nine samples that finished, with the command that the
+target now runs after such a stop. Their transistors' codes were 32 (four) and 33 (five), and
+their held-code currents 9.879 to 10.174 uA.
+
+The 1000 draws (seed ``draw_seed`` of model/mismatch.tcl) calibrated to a
+mean of 10.006 uA with a sigma of 0.075 uA, from 9.729 to 10.330 uA, and no
+draw left the 9.6 to 10.4 uA window. They ended at codes 31 (12), 32 (480),
+33 (500) and 34 (8). The 40 cal samples on transistors (``make records`` on
+commit 7d9275b, doc/crossings.rst) had a sigma of 0.096 uA. Nine samples fix
+a sigma to about 25%, and the draws leave out the comparator's dynamic
+offset, so this record says that the spread is of that order, not more.

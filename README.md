@@ -136,6 +136,30 @@ clocks, the strobe is high for two clocks, and the held decision is read two
 clocks later. A comparator output of 1 means V(REXT) > VCMP, so the current is
 too high and the bit is kept. The reset code is 100000.
 
+## Model and logic bench
+
+model/pyrcal_model.sv is a real-number model of the analog part, written as
+its equations around the real rtl/pyrcal_cal.sv, and it runs in Icarus and
+Verilator (doc/model.rst). bench/model.tcl, the bench `model`, takes every
+figure of the model from transistor runs at the corner: the held-code trim
+search, a held-code run at the code it finds, and the bandgap loop, the sense
+resistor and the comparator alone. It then runs the model's own calibration.
+The transistors' current is the held-code run's IOUT at 1.5 V. The row
+model_agreement holds the two within 1%, and the project row model_current
+holds the model's own current within 9.6 to 10.4 uA, because a slip that
+moves a figure of the model moves both currents together.
+
+bench/logic_tb.sv is the self-checking bench of the logic inside the model.
+At the figures of each corner (tests/cases/model_params_*.svh, printed by the
+model bench) it checks the code that the transistors found, all 64 final
+codes reached by the choice of REXT, a VDDA dip through the supply-good trip
+in mid-search (the search starts again from the wait), RST_N in mid-search,
+and that the model comparator's latch is reset whenever the strobe is low,
+so that every decision is read from the set-reset stage. bench/reset_tb.sv
+holds the inputs unknown during reset and fails on any unknown output. The
+bench `logic` (bench/logic.tcl) runs both in Icarus and prints the failures
+and the unknowns.
+
 ## Calibration logic layout
 
 We take rtl/pyrcal_cal.sv through the stock OpenROAD-flow-scripts flow for
