@@ -8,7 +8,7 @@ RTL := rtl/pyrcal_cal.sv rtl/pyrcal_cal_cosim.sv
 VVP := build/rtl/pyrcal_cal.vvp
 SIGNOFF_CONFIG := signoff/pyrcal.toml
 
-.PHONY: all rtl lint layout rules test cal-tt flow crossings records signoff clean
+.PHONY: all rtl lint layout rules test cal-tt flow crossings records tempco-mismatch signoff clean
 
 all: rtl lint layout
 
@@ -97,6 +97,15 @@ records: all
 	status=0; for log in build/records/case*.log build/records/cal_mismatch.log; do \
 	    cat $$log; [ "$$(cat $${log%.log}.status)" = 0 ] || status=1; \
 	done; exit $$status
+
+# the held-code tempco bench over mismatch samples at tt, then each sample's drift
+TEMPCO_SAMPLES := 10
+tempco-mismatch: all
+	mkdir -p build/records
+	@signoff sim $(SIGNOFF_CONFIG) tempco --corner tt --samples $(TEMPCO_SAMPLES) -j $(SIM_JOBS) \
+	    --out build/records/tempco_mismatch > build/records/tempco_mismatch.log 2>&1; \
+	    status=$$?; cat build/records/tempco_mismatch.log; exit $$status
+	tclsh bench/run_figures.tcl samples build/records/tempco_mismatch tempco tt tc_ppm $(TEMPCO_SAMPLES)
 
 signoff: all
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done

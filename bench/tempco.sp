@@ -25,5 +25,20 @@ save i(vout) v(rext) v(xdut.vcmp)
 echo "tc_ppm = $&tc_ppm"
 echo "code = $&code"
 echo "i_mean_ua = $&box_mean"
+
+* every point of the sweep, for the datasheet curve
+let point = 0
+while point < length(i_ua)
+  let i_point_ua = i_ua[point]
+  let t_point_c = t_c[point]
+  if point < 10
+    set label = "0$&point"
+  else
+    set label = "$&point"
+  end
+  echo "t_t{$label}_c = $&t_point_c"
+  echo "iout_t{$label}_ua = $&i_point_ua"
+  let point = point + 1
+end
 .endc
 .end

@@ -71,6 +71,19 @@ echo "step_max_lsb = $&step_max_lsb"
 echo "step_nom_min_lsb = $&step_nom_min_lsb"
 echo "step_nom_max_lsb = $&step_nom_max_lsb"
 
+* RS at every code, for the datasheet curve
+let code = 0
+while code < 64
+  let rs_kohm = rs[code] / 1e3
+  if code < 10
+    set label = "0$&code"
+  else
+    set label = "$&code"
+  end
+  echo "rs_code{$label}_kohm = $&rs_kohm"
+  let code = code + 1
+end
+
 * gate on-resistance: section k bypassed against inserted, gates 0-4 at code 32
 * and gate 5 at code 31, so that every gate sits near its calibrated bias
 let ron = vector(6)

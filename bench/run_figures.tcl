@@ -1,0 +1,194 @@
+#!/usr/bin/env tclsh
+# Figures that the benches of a signoff run printed, read from each run's log
+
+# every "name = number" line of a run log, as name -> list of values
+proc read_run_log {path} {
+    if {![file isfile $path]} {
+        error "no run log $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    set figures [dict create]
+    foreach line [split $text "\n"] {
+        # a voided run can still print figures, and none of them may be drawn
+        if {[string match Error* $line]} {
+            error "$path: the run printed \"[string trim $line]\""
+        }
+        if {![regexp {^([a-z][a-z0-9_]*) = (\S+)$} $line -> name value]} {
+            continue
+        }
+        if {![string is double -strict $value] || $value != $value
+                || abs($value) > 1e300} {
+            error "$path: $name is not a number: $value"
+        }
+        dict lappend figures $name $value
+    }
+    return $figures
+}
+
+proc one_figure {figures name path} {
+    if {![dict exists $figures $name]} {
+        error "$path: no figure $name"
+    }
+    set values [dict get $figures $name]
+    if {[llength $values] != 1} {
+        error "$path: $name printed [llength $values] times"
+    }
+    return [lindex $values 0]
+}
+
+# the figures of one curve, indexed from 0 in the name (format like iout_t%02d_ua)
+proc figure_series {figures pattern count path} {
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend values [one_figure $figures [format $pattern $index] $path]
+    }
+    if {[dict exists $figures [format $pattern $count]]} {
+        error "$path: more than $count points of [format $pattern {}]"
+    }
+    return $values
+}
+
+proc run_log {run bench corner} {
+    return [file join $run spec $bench $corner run.log]
+}
+
+# points of each bench curve, fixed by the benches
+set curve_points {tempco 11 line 15 compliance 15 trim 64}
+set curve_corners {tt ss_cold ff_hot}
+
+# curve name, corner and its x and y lists, for every curve of the datasheet
+proc datasheet_curves {run} {
+    global curve_points curve_corners
+    set curves {}
+
+    foreach corner $curve_corners {
+        set path [run_log $run tempco $corner]
+        set figures [read_run_log $path]
+        set count [dict get $curve_points tempco]
+        lappend curves tempco $corner \
+            [figure_series $figures t_t%02d_c $count $path] \
+            [figure_series $figures iout_t%02d_ua $count $path]
+
+        set path [run_log $run dcsweep $corner]
+        set figures [read_run_log $path]
+        set count [dict get $curve_points line]
+        lappend curves line $corner \
+            [figure_series $figures vdda_line%02d_v $count $path] \
+            [figure_series $figures iout_line%02d_ua $count $path]
+        set count [dict get $curve_points compliance]
+        lappend curves compliance $corner \
+            [figure_series $figures vout_compliance%02d_v $count $path] \
+            [figure_series $figures iout_compliance%02d_ua $count $path]
+
+        set path [run_log $run trim $corner]
+        set figures [read_run_log $path]
+        set count [dict get $curve_points trim]
+        set codes {}
+        for {set code 0} {$code < $count} {incr code} {
+            lappend codes $code
+        }
+        lappend curves trim $corner $codes \
+            [figure_series $figures rs_code%02d_kohm $count $path]
+    }
+
+    # calibration record at the typical corner alone
+    set path [run_log $run cal tt]
+    set figures [read_run_log $path]
+    set count [one_figure $figures record_points $path]
+    if {$count != int($count) || $count < 2} {
+        error "$path: record_points is $count"
+    }
+    set count [expr {int($count)}]
+    set times [figure_series $figures time_s%03d_us $count $path]
+    lappend curves cal_rext tt $times [figure_series $figures vrext_s%03d_v $count $path]
+    lappend curves cal_code tt $times [figure_series $figures code_s%03d $count $path]
+    lappend curves cal_done tt $times [figure_series $figures done_s%03d $count $path]
+    lappend curves cal_end tt [list [one_figure $figures t_done_us $path]] \
+        [list [one_figure $figures code $path]]
+    return $curves
+}
+
+# one line a point: curve, corner, x, y
+proc print_curves {curves} {
+    foreach {curve corner xs ys} $curves {
+        foreach x $xs y $ys {
+            puts "$curve $corner $x $y"
+        }
+    }
+}
+
+# mean, sigma (n - 1) and the numbers of the least and the greatest sample
+proc sample_summary {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "[llength $values] samples, at least 2 are needed"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    set sigma [expr {sqrt($squares / ($count - 1))}]
+
+    set least 0
+    set greatest 0
+    for {set index 1} {$index < $count} {incr index} {
+        if {[lindex $values $index] < [lindex $values $least]} {
+            set least $index
+        }
+        if {[lindex $values $index] > [lindex $values $greatest]} {
+            set greatest $index
+        }
+    }
+    return [list $mean $sigma [expr {$least + 1}] [expr {$greatest + 1}]]
+}
+
+# one figure of every mismatch sample of a bench at a corner, and their summary
+proc print_samples {run bench corner name count} {
+    set path [run_log $run $bench $corner]
+    set nominal [one_figure [read_run_log $path] $name $path]
+
+    set values {}
+    for {set sample 1} {$sample <= $count} {incr sample} {
+        set path [run_log $run $bench ${corner}_sample_$sample]
+        lappend values [one_figure [read_run_log $path] $name $path]
+    }
+    if {[file exists [run_log $run $bench ${corner}_sample_[expr {$count + 1}]]]} {
+        error "$run holds more than $count samples of $bench at $corner"
+    }
+
+    puts "$bench $name at $corner"
+    puts "nominal   $nominal"
+    set sample 0
+    foreach value $values {
+        puts [format "sample %-2d $value" [incr sample]]
+    }
+    lassign [sample_summary $values] mean sigma least greatest
+    puts [format "mean %.4g, sigma %.4g over %d samples" $mean $sigma $count]
+    puts "least [lindex $values $least-1] (sample $least), greatest [lindex $values $greatest-1] (sample $greatest)"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set usage "usage: run_figures.tcl curves RUN | samples RUN BENCH CORNER FIGURE COUNT"
+    set command [lindex $argv 0]
+    if {$command eq "curves" && [llength $argv] == 2} {
+        set status [catch {print_curves [datasheet_curves [lindex $argv 1]]} message]
+    } elseif {$command eq "samples" && [llength $argv] == 6
+              && [string is integer -strict [lindex $argv 5]]} {
+        set status [catch {print_samples {*}[lrange $argv 1 end]} message]
+    } else {
+        puts stderr $usage
+        exit 2
+    }
+    if {$status} {
+        puts stderr "run_figures: $message"
+        exit 1
+    }
+}
