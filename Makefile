@@ -8,7 +8,7 @@ RTL := rtl/pyrcal_cal.sv rtl/pyrcal_cal_cosim.sv
 VVP := build/rtl/pyrcal_cal.vvp
 SIGNOFF_CONFIG := signoff/pyrcal.toml
 
-.PHONY: all rtl lint layout rules test cal-tt flow crossings records tempco-mismatch signoff clean
+.PHONY: all rtl lint layout rules test cal-tt flow crossings records tempco-mismatch plots signoff clean
 
 all: rtl lint layout
 
@@ -38,6 +38,7 @@ lint: $(RTL)
 test: all
 	tclsh tests/run.tcl
 	tclsh tests/nodesets.tcl
+	tclsh tests/plots.tcl
 	$(MAKE) rules-test
 
 # one calibration at the typical corner
@@ -98,14 +99,31 @@ records: all
 	    cat $$log; [ "$$(cat $${log%.log}.status)" = 0 ] || status=1; \
 	done; exit $$status
 
-# the held-code tempco bench over mismatch samples at tt, then each sample's drift
+# The held-code tempco bench over mismatch samples at tt, then each sample's
+# drift. The drifts are printed also when a run was voided, and the target fails.
 TEMPCO_SAMPLES := 10
 tempco-mismatch: all
 	mkdir -p build/records
 	@signoff sim $(SIGNOFF_CONFIG) tempco --corner tt --samples $(TEMPCO_SAMPLES) -j $(SIM_JOBS) \
 	    --out build/records/tempco_mismatch > build/records/tempco_mismatch.log 2>&1; \
-	    status=$$?; cat build/records/tempco_mismatch.log; exit $$status
-	tclsh bench/run_figures.tcl samples build/records/tempco_mismatch tempco tt tc_ppm $(TEMPCO_SAMPLES)
+	status=$$?; cat build/records/tempco_mismatch.log; \
+	tclsh bench/run_figures.tcl samples build/records/tempco_mismatch tempco tt tc_ppm $(TEMPCO_SAMPLES) \
+	    || status=1; \
+	exit $$status
+
+# Datasheet curves from the run folder of a CI run, with its commit in every
+# caption: make plots RUN=build/signoff/pyrcal COMMIT=abc1234
+PLOT_ENV := build/plot_env
+PLOT_FOLDER ?= doc
+$(PLOT_ENV)/installed:
+	rm -rf $(PLOT_ENV)
+	python3 -m venv $(PLOT_ENV)
+	$(PLOT_ENV)/bin/pip install --quiet matplotlib
+	touch $@
+
+plots: $(PLOT_ENV)/installed
+	@[ -n "$(RUN)" ] && [ -n "$(COMMIT)" ] || { echo "plots: RUN and COMMIT must be set"; exit 1; }
+	$(PLOT_ENV)/bin/python bench/plot_curves.py $(RUN) $(COMMIT) $(PLOT_FOLDER)
 
 signoff: all
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done

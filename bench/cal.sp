@@ -17,4 +17,5 @@ cdda vdda 0 100p
 cddd vddd 0 100p
 
 .include cal_common.inc
+.include cal_record.inc
 .end

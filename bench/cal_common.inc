@@ -70,12 +70,13 @@ meas tran code_bit4 find v(trim4) at=$&t_end
 meas tran code_bit5 find v(trim5) at=$&t_end
 let code = (code_bit0 gt half) + 2 * (code_bit1 gt half) + 4 * (code_bit2 gt half) + 8 * (code_bit3 gt half) + 16 * (code_bit4 gt half) + 32 * (code_bit5 gt half)
 meas tran done_level find v(done) at=$&t_end
-let done = done_level gt half
+* a vector named done would replace the waveform of the node done
+let done_flag = done_level gt half
 
 echo "i_out_ua = $&i_out_ua"
 echo "i_precal_ua = $&i_precal_ua"
 echo "t_done_us = $&t_done_us"
 echo "p_uw = $&p_uw"
 echo "code = $&code"
-echo "done = $&done"
+echo "done = $&done_flag"
 .endc

@@ -14,7 +14,8 @@ proc read_run_log {path} {
     foreach line [split $text "\n"] {
         # a voided run can still print figures, and none of them may be drawn
         if {[string match Error* $line]} {
-            error "$path: the run printed \"[string trim $line]\""
+            return -code error -errorcode {RUN_FIGURES VOIDED} \
+                "$path: the run printed \"[string trim $line]\""
         }
         if {![regexp {^([a-z][a-z0-9_]*) = (\S+)$} $line -> name value]} {
             continue
@@ -46,7 +47,7 @@ proc figure_series {figures pattern count path} {
         lappend values [one_figure $figures [format $pattern $index] $path]
     }
     if {[dict exists $figures [format $pattern $count]]} {
-        error "$path: more than $count points of [format $pattern {}]"
+        error "$path: more than $count points of $pattern"
     }
     return $values
 }
@@ -55,59 +56,60 @@ proc run_log {run bench corner} {
     return [file join $run spec $bench $corner run.log]
 }
 
-# points of each bench curve, fixed by the benches
-set curve_points {tempco 11 line 15 compliance 15 trim 64}
-set curve_corners {tt ss_cold ff_hot}
-
-# curve name, corner and its x and y lists, for every curve of the datasheet
-proc datasheet_curves {run} {
-    global curve_points curve_corners
-    set curves {}
-
-    foreach corner $curve_corners {
-        set path [run_log $run tempco $corner]
-        set figures [read_run_log $path]
-        set count [dict get $curve_points tempco]
-        lappend curves tempco $corner \
-            [figure_series $figures t_t%02d_c $count $path] \
-            [figure_series $figures iout_t%02d_ua $count $path]
-
-        set path [run_log $run dcsweep $corner]
-        set figures [read_run_log $path]
-        set count [dict get $curve_points line]
-        lappend curves line $corner \
-            [figure_series $figures vdda_line%02d_v $count $path] \
-            [figure_series $figures iout_line%02d_ua $count $path]
-        set count [dict get $curve_points compliance]
-        lappend curves compliance $corner \
-            [figure_series $figures vout_compliance%02d_v $count $path] \
-            [figure_series $figures iout_compliance%02d_ua $count $path]
-
-        set path [run_log $run trim $corner]
-        set figures [read_run_log $path]
-        set count [dict get $curve_points trim]
-        set codes {}
-        for {set code 0} {$code < $count} {incr code} {
-            lappend codes $code
-        }
-        lappend curves trim $corner $codes \
-            [figure_series $figures rs_code%02d_kohm $count $path]
-    }
-
-    # calibration record at the typical corner alone
-    set path [run_log $run cal tt]
+# curve name, x list and y list of every datasheet curve that a bench's log holds
+proc bench_curves {bench path} {
     set figures [read_run_log $path]
-    set count [one_figure $figures record_points $path]
-    if {$count != int($count) || $count < 2} {
-        error "$path: record_points is $count"
+    switch -- $bench {
+        tempco {
+            return [list tempco [figure_series $figures t_t%02d_c 11 $path] \
+                [figure_series $figures iout_t%02d_ua 11 $path]]
+        }
+        dcsweep {
+            return [list \
+                line [figure_series $figures vdda_line%02d_v 13 $path] \
+                [figure_series $figures iout_line%02d_ua 13 $path] \
+                compliance [figure_series $figures vout_compliance%02d_v 13 $path] \
+                [figure_series $figures iout_compliance%02d_ua 13 $path]]
+        }
+        trim {
+            set codes {}
+            for {set code 0} {$code < 64} {incr code} {
+                lappend codes $code
+            }
+            return [list trim $codes [figure_series $figures rs_code%02d_kohm 64 $path]]
+        }
+        cal {
+            set count [one_figure $figures record_points $path]
+            if {$count != int($count) || $count < 2} {
+                error "$path: record_points is $count"
+            }
+            set count [expr {int($count)}]
+            set times [figure_series $figures time_s%03d_us $count $path]
+            return [list \
+                cal_rext $times [figure_series $figures vrext_s%03d_v $count $path] \
+                cal_code $times [figure_series $figures code_s%03d $count $path] \
+                cal_done $times [figure_series $figures done_s%03d $count $path] \
+                cal_end [list [one_figure $figures t_done_us $path]] \
+                [list [one_figure $figures code $path]]]
+        }
     }
-    set count [expr {int($count)}]
-    set times [figure_series $figures time_s%03d_us $count $path]
-    lappend curves cal_rext tt $times [figure_series $figures vrext_s%03d_v $count $path]
-    lappend curves cal_code tt $times [figure_series $figures code_s%03d $count $path]
-    lappend curves cal_done tt $times [figure_series $figures done_s%03d $count $path]
-    lappend curves cal_end tt [list [one_figure $figures t_done_us $path]] \
-        [list [one_figure $figures code $path]]
+    error "no datasheet curves from the bench $bench"
+}
+
+# every curve of the datasheet as curve, corner, x list and y list
+# The calibration record is drawn at the typical corner alone.
+proc datasheet_curves {run} {
+    set curves {}
+    foreach corner {tt ss_cold ff_hot} {
+        foreach bench {tempco dcsweep trim} {
+            foreach {curve xs ys} [bench_curves $bench [run_log $run $bench $corner]] {
+                lappend curves $curve $corner $xs $ys
+            }
+        }
+    }
+    foreach {curve xs ys} [bench_curves cal [run_log $run cal tt]] {
+        lappend curves $curve tt $xs $ys
+    }
     return $curves
 }
 
@@ -150,29 +152,42 @@ proc sample_summary {values} {
     return [list $mean $sigma [expr {$least + 1}] [expr {$greatest + 1}]]
 }
 
-# one figure of every mismatch sample of a bench at a corner, and their summary
-proc print_samples {run bench corner name count} {
+# One figure of every mismatch sample of a bench at a corner, and their summary,
+# as the report's text and the number of voided samples. A sample whose log
+# holds an ngspice error is listed as voided and left out of the summary.
+proc samples_report {run bench corner name count} {
     set path [run_log $run $bench $corner]
     set nominal [one_figure [read_run_log $path] $name $path]
+    set lines [list "$bench $name at $corner" "nominal   $nominal"]
 
     set values {}
+    set numbers {}
+    set voided 0
     for {set sample 1} {$sample <= $count} {incr sample} {
         set path [run_log $run $bench ${corner}_sample_$sample]
-        lappend values [one_figure [read_run_log $path] $name $path]
+        if {[catch {read_run_log $path} figures options]} {
+            if {[dict get $options -errorcode] ne {RUN_FIGURES VOIDED}} {
+                return -options $options $figures
+            }
+            lappend lines [format "sample %-2d voided, %s" $sample $figures]
+            incr voided
+            continue
+        }
+        set value [one_figure $figures $name $path]
+        lappend values $value
+        lappend numbers $sample
+        lappend lines [format "sample %-2d $value" $sample]
     }
     if {[file exists [run_log $run $bench ${corner}_sample_[expr {$count + 1}]]]} {
         error "$run holds more than $count samples of $bench at $corner"
     }
 
-    puts "$bench $name at $corner"
-    puts "nominal   $nominal"
-    set sample 0
-    foreach value $values {
-        puts [format "sample %-2d $value" [incr sample]]
-    }
     lassign [sample_summary $values] mean sigma least greatest
-    puts [format "mean %.4g, sigma %.4g over %d samples" $mean $sigma $count]
-    puts "least [lindex $values $least-1] (sample $least), greatest [lindex $values $greatest-1] (sample $greatest)"
+    lappend lines [format "mean %.4g, sigma %.4g over %d of %d samples" \
+        $mean $sigma [llength $values] $count]
+    lappend lines "least [lindex $values $least-1] (sample [lindex $numbers $least-1]),\
+        greatest [lindex $values $greatest-1] (sample [lindex $numbers $greatest-1])"
+    return [list [join $lines "\n"] $voided]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -182,7 +197,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set status [catch {print_curves [datasheet_curves [lindex $argv 1]]} message]
     } elseif {$command eq "samples" && [llength $argv] == 6
               && [string is integer -strict [lindex $argv 5]]} {
-        set status [catch {print_samples {*}[lrange $argv 1 end]} message]
+        set status [catch {
+            lassign [samples_report {*}[lrange $argv 1 end]] text voided
+            puts $text
+            if {$voided > 0} {
+                error "$voided of [lindex $argv 5] samples voided"
+            }
+        } message]
     } else {
         puts stderr $usage
         exit 2

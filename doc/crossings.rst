@@ -314,3 +314,98 @@ itself, and what is left comes from the step and from parts that the search
 does not see (VCMP, which the comparator takes as its reference, the
 comparator's offset and the ratio of the output to the replica leg). This
 record does not separate those shares.
+
+Tempco over mismatch samples
+----------------------------
+
+The tempco rows in CI see the three corners without mismatch. ``make
+tempco-mismatch`` runs the same held-code tempco bench at tt with 10 mismatch
+samples, outside CI. Each sample searches its own code, then sweeps the 11
+temperatures, and the target prints the drift of every sample
+(``bench/run_figures.tcl``). As in CI, the bandgap core and the sense
+resistor are extracted and every other block is schematic.
+
+``make tempco-mismatch SIM_JOBS=2`` on commit d34b321 printed, against the
+120 ppm/K of the tempco row and the 50 ppm/K of tempco_stretch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - code
+     - mean IOUT
+     - drift
+   * - nominal
+     - 33
+     - 10.038 uA
+     - 23.7 ppm/K
+   * - 1
+     - 33
+     - 9.972 uA
+     - 25.5 ppm/K
+   * - 2
+     - 33
+     - 10.061 uA
+     - 33.4 ppm/K
+   * - 3
+     - 33
+     - 9.872 uA
+     - 33.0 ppm/K
+   * - 4
+     - 33
+     - 10.012 uA
+     - 18.9 ppm/K
+   * - 5
+     - 33
+     - 9.899 uA
+     - 30.3 ppm/K
+   * - 6
+     - not counted
+     - not counted
+     - voided (trim search stopped)
+   * - 7
+     - 32
+     - 9.944 uA
+     - 20.5 ppm/K
+   * - 8
+     - not counted
+     - not counted
+     - voided (sweep stopped at -2.5 C)
+   * - 9
+     - 32
+     - 10.162 uA
+     - 70.6 ppm/K
+   * - 10
+     - 32
+     - 10.059 uA
+     - 15.8 ppm/K
+
+Over the eight samples that ran through, the drift was 15.8 to 70.6 ppm/K,
+with a mean of 31.0 ppm/K and a sigma of 17.3 ppm/K (n - 1). Every one meets
+the 120 ppm/K limit. Sample 9 misses the 50 ppm/K stretch goal. Its current
+rises over the whole range, from 10.106 uA at -40 C to 10.196 uA at 85 C, so
+its bow peaks above 85 C, where the nominal run peaks near 35 C. The
+seven-sample schematic run of the design review read 17 to 60 ppm/K with a
+sigma of 14 ppm/K, so the spread is much the same with the extracted blocks,
+and this run has one sample further out.
+
+Misses and stops
+~~~~~~~~~~~~~~~~
+
+- Sample 6: the trial power-up of bit 3 in the trim search stopped with
+  "timestep too small" at an npn of the bandgap core, 3.38 us into the run
+  (VDDA about 0.79 V). The bench printed its error and signoff voided the run.
+  Its sweep then ran through at code 32 and read 41.7 ppm/K, which is not
+  counted, because that code was decided on the last point of a stopped run.
+- Sample 8: the power-up at -2.5 C stopped with "timestep too small" at node
+  vdda, 3.22 us into the run (VDDA about 0.73 V). The run was voided, and its
+  printed 8807 ppm/K comes from the empty point.
+- Both stops came early in the supply ramp, as did the earlier stops of
+  doc/failures.rst (VDDA 0.43 to 0.85 V there), and both with the 5 ns
+  largest step in place.
+- signoff ended the run with an error for the two voided samples, and the
+  target of commit d34b321 stopped there without printing the drifts. The
+  table comes from ``tclsh bench/run_figures.tcl samples
+  build/records/tempco_mismatch tempco tt tc_ppm 10`` on the same run folder.
+  The target now calls it in any case, lists a voided sample as such, and
+  still fails.

@@ -260,16 +260,47 @@ their 5 ns steps, start after them and end the run about 13 minutes later.
 The run is above its 30 minute aim by some 4 to 6 minutes.
 
 Other make targets: `make flow` takes the calibration logic through
-OpenROAD into build/flow, `make crossings` and `make records` run the cases
-outside CI that doc/crossings.rst records, and `make signoff` runs every
+OpenROAD into build/flow, `make crossings`, `make records` and `make
+tempco-mismatch` run the cases outside CI that doc/crossings.rst records,
+`make plots` draws the datasheet curves (below) and `make signoff` runs every
 configuration.
+
+## Datasheet curves
+
+The benches print the points of the main curves as figures that no row
+judges, and bench/plot_curves.py draws them from the run folder of a signoff
+run. signoff's spec/values.csv holds the figures of the rows alone, so the
+script reads every bench's own log (spec/BENCH/CORNER/run.log) through
+bench/run_figures.tcl. It fails on a missing log or figure, on a figure that
+is printed twice or is not a number, and on a log with an ngspice error, so a
+curve is drawn whole or not at all. For example, after a clean-clone CI run:
+
+    make plots RUN=build/signoff/pyrcal COMMIT=abc1234
+
+The target installs matplotlib into its own environment under build/ and
+writes the PNGs (600 x 400 px) to doc/, or to `PLOT_FOLDER`. Every caption
+names the commit, and that the figures come from the schematic with the
+extracted bandgap core and sense resistor.
+
+| PNG | bench and corners | figures |
+|---|---|---|
+| iout_temperature.png | tempco, tt, ss_cold, ff_hot | t_t00_c to t_t10_c, iout_t00_ua to iout_t10_ua |
+| iout_vdda.png | dcsweep, the three corners | vdda_line00_v to vdda_line12_v (3.0 to 3.6 V), iout_line00_ua to iout_line12_ua |
+| iout_vout.png | dcsweep, the three corners | vout_compliance00_v to vout_compliance12_v (0.5 V to VDDA - 0.8 V), iout_compliance00_ua to iout_compliance12_ua |
+| rs_code.png | trim, the three corners | rs_code00_kohm to rs_code63_kohm |
+| calibration.png | cal, tt | record_points, then time_s000_us, vrext_s000_v, code_s000 and done_s000 onwards |
+
+The calibration record is sampled every 0.25 us from the end of the supply
+ramp to DONE + 1 us (89 samples at tt), with the code read from the TRIM pins.
+No PNG of these is committed yet. They are to be drawn from a clean-clone CI
+run.
 
 ## Documents
 
 - `doc/design_review.rst` holds the review table of the plan and of the first
   whole circuit.
 - `doc/failures.rst` holds the design failures met so far, with cause and fix.
-- `doc/crossings.rst` holds the crossing and long calibration runs, with their
-  misses.
+- `doc/crossings.rst` holds the crossing and long calibration runs and the
+  tempco over mismatch samples, with their misses.
 - `doc/bandgap_layout.png` and `doc/sense_resistor_layout.png` show the drawn
   blocks (made by layout/plot_layout.py from the built GDS).
