@@ -174,8 +174,11 @@ today. "Not yet" names the part of the work that will cover it.
        shorter. The host clock is a step function of time without
        breakpoints, with the logic's output edges at 1 ns (doc/failures.rst),
        which cut the whole run from 47.5 to 34 to 35.5 min.
-     - ``.ci/run``, which prints the time of each configuration (README);
-       some 4 to 6 minutes above the 30 minute aim
+     - ``.ci/run``, which prints the time of each configuration (README).
+       With the model bench, the logic bench, the flow and the planted
+       faults the clean-clone run of commit 3622e42 took 57 min 17 s, some
+       27 minutes above the 30 minute aim; the fault on the replica alone
+       reruns the model bench at every corner (about 13 minutes)
    * - 16
      - The bandgap loop bench left its operating point to ngspice, whose
        last fallback, a transient operating point, gives an AC analysis that

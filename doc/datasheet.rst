@@ -1,0 +1,376 @@
+PYRCAL datasheet
+================
+
+PYRCAL is a 10 uA current reference for IHP SG13G2 that trims itself once at
+power-up against an external 120 kohm 0.1% resistor. After calibration the
+output holds within 4% of 10 uA over 3.0 to 3.6 V of VDDA, -40 to 85 C and
+0.5 V to VDDA - 0.8 V at the output pin. The reference is a Brokaw bandgap,
+whose voltage is forced across an on-chip sense resistor that has no
+first-order drift, and copied by cascoded PMOS legs to the output and to a
+replica leg. A 6-bit successive-approximation search on the host's clock
+trims the sense resistor until the replica's drop across REXT meets a tap
+half a step below VREF.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 10 66
+
+   * - pin
+     - domain
+     - direction
+     - function
+   * - VDDA
+     - analog
+     - supply
+     - 3.0 to 3.6 V. Everything but the calibration logic runs on it.
+   * - VDDD
+     - host core
+     - supply
+     - 1.08 to 1.32 V, the host's core supply, for the calibration logic
+       (sg13g2_stdcell).
+   * - VSS
+     - both
+     - ground
+     - common ground of both supplies and of REXT.
+   * - IOUT
+     - analog
+     - output
+     - 10 uA sourced into a load between 0.5 V and VDDA - 0.8 V.
+   * - REXT
+     - analog
+     - input/output
+     - 120 kohm 0.1% to VSS. The pad and the board may add up to 5 pF
+       (a transistor calibration with 5 pF and the model's pad sweep,
+       doc/crossings.rst and doc/model.rst).
+   * - CLK
+     - VDDD
+     - input
+     - 32 MHz from the host.
+   * - RST_N
+     - VDDD
+     - input
+     - active-low reset of the logic, held low by the host until VDDD is
+       valid.
+   * - DONE
+     - VDDD
+     - output
+     - high once the code is set, until the next reset.
+   * - TRIM0 to TRIM5
+     - VDDD
+     - output
+     - the trim code held in the logic, for the host to read.
+
+Power-up and reset
+------------------
+
+The host holds RST_N low until VDDD is valid, because the logic has no
+power-on reset of its own. With RST_N low the code is 100000, the mid-scale
+code, and the replica and comparator are off. VDDA may come up before or
+after VDDD and may still be ramping when RST_N is released. The start-up
+holds the internal ready low until the bandgap core conducts and VDDA is
+good, that is until 5/12 of VDDA passes VREF, and then raises it 2 to 4 us
+later. On a 1 ms ramp ready rises at 2.899 to 2.927 V of VDDA (startup
+bench). Once ready is high the trip falls lower: on ramps of 0.02 V/us the
+model bench read 2.93 to 2.95 V rising and 2.79 to 2.80 V falling, both
+read late by the comparator's lag of about 1 us.
+A VDDA dip below the falling trip drops ready, and the logic starts the
+search again once ready returns. Holding RST_N low again at any time returns
+the outputs to their reset values at once.
+
+Calibration
+-----------
+
+Once ready is high the logic waits 128 clocks for VREF and the loops to
+settle and then decides bits 5 to 0, 64 clocks each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - clock of the bit
+     - event
+   * - 0
+     - the bit is set (a set bit inserts its section, so the current falls)
+   * - 1 to 57
+     - the replica node settles into REXT and its pad (about 7 time
+       constants of 120 kohm with 2 pF)
+   * - 58, 59
+     - strobe high; the comparator decides on the rising edge and holds the
+       decision
+   * - 62
+     - the held decision is sampled: 1 (V(REXT) above VCMP, the current is
+       high) keeps the bit
+
+After bit 0 the replica and the comparator are switched off, and DONE rises
+64 clocks later, once the output has recovered. The whole search takes 576
+clocks (18 us) after ready. The code is then held until the next reset, and
+the host may stop CLK.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from the clean-clone CI run of commit 3622e42. The
+corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors,
+capacitors and npn at their worst case) and ff_hot (ff, 3.6 V, 85 C, best
+case), with VDDD at 1.2, 1.08 and 1.32 V. "Extracted" means that the bandgap
+core and the sense resistor were simulated from their extracted netlists
+(capacitance only) and every other analog block from its schematic. The
+logic rows come from Icarus and the OpenROAD flow, and the model rows from
+the real-number model (doc/model.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 30 20 18
+
+   * - row
+     - limit
+     - figure
+     - corner
+     - source
+   * - function_typ
+     - 9.6 to 10.4 uA
+     - 10.046 uA, code 33
+     - tt
+     - extracted
+   * - function
+     - 9.6 to 10.4 uA
+     - 9.968 to 10.140 uA
+     - every corner (ss_cold worst)
+     - extracted
+   * - accuracy
+     - 9.6 to 10.4 uA
+     - 9.862 to 10.221 uA
+     - 30 mismatch samples, 10 at each corner
+     - extracted
+   * - precal_spread
+     - reported
+     - 9.246 to 11.040 uA
+     - the same 30 samples, at the reset code
+     - extracted
+   * - tempco
+     - at most 120 ppm/K
+     - 30.0 ppm/K (23.7 tt, 26.5 ff_hot)
+     - ss_cold
+     - extracted
+   * - tempco_stretch
+     - at most 50 ppm/K
+     - 30.0 ppm/K; not every part, see below
+     - ss_cold
+     - extracted
+   * - ripple
+     - at most 1%
+     - 0.706% (0.578 tt, 0.479 ss_cold)
+     - ff_hot
+     - extracted
+   * - line_regulation
+     - at most 0.5 %/V
+     - 0.129 %/V
+     - ff_hot
+     - extracted
+   * - compliance
+     - at most 0.5%
+     - 0.0069%
+     - ff_hot
+     - extracted
+   * - settling
+     - at most 25 us
+     - 22.7 us (19.3 to 22.7)
+     - ss_cold
+     - extracted
+   * - power
+     - at most 400 uW
+     - 201.5 uW without the logic, about 282 uW with its 81 uW
+     - tt
+     - extracted; logic from the flow
+   * - model_agreement
+     - at most 1%
+     - 0%, the same code at every corner
+     - every corner
+     - model against extracted
+   * - model_current (project)
+     - 9.6 to 10.4 uA
+     - 9.968 to 10.046 uA
+     - ff_hot, tt
+     - model
+   * - bandgap_loop
+     - at least 45 deg
+     - 66.4 deg (74.4 tt); not measured at ff_hot
+     - ss_cold
+     - extracted
+   * - vi_loop
+     - at least 45 deg
+     - 59.1 deg (62.7 tt, 65.0 ss_cold)
+     - ff_hot
+     - extracted
+   * - startup
+     - at most 1%
+     - 0.092%
+     - ss_cold, 1 us ramp
+     - extracted
+   * - startup_release
+     - at most 100 nA
+     - 1.85 nA
+     - ss_cold, 1 us ramp
+     - extracted
+   * - npn_junctions
+     - at most 1.5 V
+     - 0.875 V
+     - ss_cold, 1 us ramp
+     - extracted
+   * - trim_gates
+     - at most 0.5%
+     - 0.214%
+     - ff_hot
+     - extracted
+   * - logic_bench
+     - 0 failures
+     - 0 of 4471 checks at each corner's figures
+     - once
+     - model and RTL
+   * - logic_reset
+     - 0 unknown outputs
+     - 0
+     - once
+     - RTL
+   * - flow_setup
+     - slack at least 0 ns
+     - 24.03 ns
+     - slow, 5% derate
+     - routed logic
+   * - flow_hold
+     - slack at least 0 ns
+     - 0.113 ns
+     - fast, 5% derate
+     - routed logic
+   * - flow_route
+     - 0 violations
+     - 0
+     - 
+     - routed logic
+   * - supply_good (project)
+     - 2.75 to 3.0 V
+     - 2.899 to 2.927 V on the 1 ms ramp
+     - ff_hot to ss_cold
+     - extracted
+   * - comparator (project)
+     - 0 wrong, at most 31.25 ns, at most 10 nA off
+     - 0 wrong, 2.41 ns, 0.92 nA
+     - every corner at VDDA 3.0, 3.3, 3.6 V
+     - extracted
+   * - level_shift (project)
+     - 0 failures
+     - 0
+     - every corner at VDDA 3.0, 3.3, 3.6 V
+     - extracted
+
+At ff_hot no DC operating point converges for the bandgap loop's AC run, so
+its margin there is not measured (doc/failures.rst). The start-up there
+settles within the same 1% as at the other corners. Outside CI the crossing
+corners of ``make crossings`` read 62.8 to 79.5 deg where a point converged
+(doc/crossings.rst).
+
+Temperature coefficient with mismatch
+-------------------------------------
+
+The tempco rows see each corner without mismatch. ``make tempco-mismatch``
+ran the held-code tempco bench with 10 mismatch samples at tt on commit
+d34b321, outside CI (extracted bandgap core and sense resistor). Eight
+samples ran through and read 15.8 to 70.6 ppm/K, with a mean of 31.0 ppm/K
+and a sigma of 17.3 ppm/K. Two samples stopped in their power-ups with
+"timestep too small" and were not counted (doc/crossings.rst). Every sample
+meets the 120 ppm/K limit, and one in eight misses the 50 ppm/K stretch goal,
+so the stretch figure holds for the typical part and not for every part.
+
+Operating limits
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - range
+   * - VDDA
+     - 3.0 to 3.6 V
+   * - VDDD
+     - 1.08 to 1.32 V
+   * - temperature
+     - -40 to 85 C
+   * - IOUT pin voltage
+     - 0.5 V to VDDA - 0.8 V
+   * - REXT
+     - 120 kohm 0.1%, pad and board at most 5 pF
+
+The kit rates its sg13_hv gates at 3.3 V at 27 C. At VDDA 3.6 V the level
+shifters and the comparator latch see the full supply on their gates, up to
+3.6 V at 85 C (the startup bench prints the largest sg13_hv gate voltage,
+3.600 V at ff_hot in the CI run of commit 3622e42). The full-swing devices are long (NMOS L of 0.6 um or more, PMOS
+0.5 um or more) for this reason. No npn13G2 junction sees more than 1.5 V,
+the kit's BVCEO being 1.4 V at least (0.875 V at most in the same run, at ss_cold on the 1 us ramp).
+
+Area
+----
+
+Two blocks are drawn, and the rest of the analog part is schematic only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - size
+     - area
+     - source
+   * - bandgap core (npn array, divider, resistors)
+     - 195.3 x 102.2 um
+     - 19960 um2
+     - GDS built by the clean-clone CI run of commit 7d9275b
+   * - sense resistor with its trim sections and gates
+     - 169.0 x 121.6 um
+     - 20549 um2
+     - the same run
+   * - calibration logic, standard cells
+     - 
+     - 2914 um2
+     - bench ``flow``, the same run
+
+The error amplifier, bias, start-up, V-to-I amplifier, output legs,
+comparator and level shifters are not drawn, so the datasheet gives no
+area for the whole macro.
+
+Curves
+------
+
+Each plot was drawn by ``make plots`` (bench/plot_curves.py) from the
+figures that the benches printed in the clean-clone CI run of commit 3622e42.
+
+.. image:: iout_temperature.png
+
+IOUT over temperature with the code held from its search, at the three
+corners (tempco bench).
+
+.. image:: iout_vout.png
+
+IOUT against the output pin voltage, from 0.5 V to VDDA - 0.8 V (dcsweep
+bench).
+
+.. image:: iout_vdda.png
+
+IOUT against VDDA from 3.0 to 3.6 V (dcsweep bench).
+
+.. image:: calibration.png
+
+The calibration at tt after a 10 us ramp: V(REXT) with the replica on, the
+code on the TRIM pins as each bit is tried and decided, and DONE (cal bench).
+
+.. image:: rs_code.png
+
+The sense resistor against the trim code at the three corners (trim bench).
+
+.. image:: bandgap_layout.png
+
+The drawn bandgap core.
+
+.. image:: sense_resistor_layout.png
+
+The drawn sense resistor.

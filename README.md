@@ -46,14 +46,16 @@ holds it low until 5/12 of VDDA passes VREF (about 2.9 V).
 ## Results
 
 Every figure of this section comes from the clean-clone run of `.ci/run` on
-commit 7d9275b, which passed in 35 min 30 s: signoff/bandgap.toml,
+commit 3622e42, which passed in 57 min 17 s: signoff/bandgap.toml,
 signoff/sense_resistor.toml and signoff/pyrcal_crossings.toml ended SIGNOFF
-PASS, and signoff/pyrcal.toml SIGNOFF OPEN on the rows of `signoff/pending`
-alone (the parts not built yet and the bandgap loop at ff_hot). The bandgap
+PASS, and signoff/pyrcal.toml SIGNOFF OPEN on one row of `signoff/pending`,
+the bandgap loop at ff_hot. Its three planted faults were caught. The bandgap
 core and the sense resistor are simulated from their extracted netlists
 (capacitance only) and every other block from its schematic, which is what
 "extracted" means in the last column. Accuracy and the spread before
 calibration are over ten mismatch samples at each of tt, ss_cold and ff_hot.
+The figures of the rows that existed before are the same as those of the
+clean-clone runs of commits 7d9275b, b3928f1 and dc8b54a.
 
 | row | limit | figure (worst) | where | netlist |
 |---|---|---|---|---|
@@ -67,8 +69,9 @@ calibration are over ten mismatch samples at each of tt, ss_cold and ff_hot.
 | line_regulation | at most 0.5 %/V | 0.129 %/V | ff_hot | extracted |
 | compliance | at most 0.5 % | 0.0069 % | ff_hot | extracted |
 | settling | at most 25 us | 22.7 us | ss_cold | extracted |
-| power | at most 400 uW | 201.5 uW | tt | extracted |
-| model_agreement | at most 1 % | not built (pending) | | model |
+| power | at most 400 uW | 201.5 uW, VDDA and VDDD of the cal bench; the logic's own 81 uW is left out (below) | tt | extracted |
+| model_agreement | at most 1 % | 0 % (codes 33, 26 and 42 at tt, ss_cold and ff_hot, the same as the transistors') | every corner | model against extracted |
+| model_current (project) | 9.6 to 10.4 uA | 9.968 to 10.046 uA | ff_hot, tt | model |
 | bandgap_loop | at least 45 deg | 66.4 deg at ss_cold, 74.4 at tt; ff_hot not measured (no operating point, on `signoff/pending`) | ss_cold | extracted |
 | vi_loop | at least 45 deg | 59.1 deg (62.7 tt, 65.0 ss_cold) | ff_hot | extracted |
 | startup | at most 1 % | 0.092 % | ss_cold, 1 us ramp | extracted |
@@ -76,9 +79,11 @@ calibration are over ten mismatch samples at each of tt, ss_cold and ff_hot.
 | npn_junctions | at most 1.5 V | 0.875 V | ss_cold, 1 us ramp | extracted |
 | supply_good (project) | 2.75 to 3.0 V on the 1 ms ramp | 2.899 to 2.927 V | ff_hot to ss_cold | extracted |
 | trim_gates | at most 0.5 % | 0.214 % | ff_hot | extracted |
-| logic_bench | 0 failures | not built (pending) | | |
-| logic_reset | 0 unknowns | not built (pending) | | |
-| flow_setup, flow_hold, flow_route | slack at least 0 ns, 0 violations | not in that run (see Calibration logic layout) | | |
+| logic_bench | 0 failures | 0 of 4471 checks at each corner's figures | once | model and RTL |
+| logic_reset | 0 unknowns | 0 | once | RTL |
+| flow_setup | slack at least 0 ns | 24.03 ns | slow, 5% derate | routed logic |
+| flow_hold | slack at least 0 ns | 0.113 ns | fast, 5% derate | routed logic |
+| flow_route | 0 violations | 0 | | routed logic |
 | comparator rows (project) | 0 wrong, at most 31.25 ns, at most 10 nA, 0 level-up failures | 0, 2.41 ns, 0.92 nA, 0 | every corner, VDDA 3.0/3.3/3.6 V | extracted |
 
 The cal bench at tt ends at code 33 (100001) with DONE high, IOUT 10.046 uA
@@ -86,6 +91,13 @@ at 1.5 V, DONE 21.0 us after the end of the 10 us supply ramp and 201 uW. At
 ss_cold it ends at code 25 and 10.140 uA, at ff_hot at code 42 and 9.968 uA.
 The trim step is about 1 %, about the spread of the mismatch samples around
 their corner, so most samples end on their corner's code or the next.
+
+The power row counts what the cal bench draws from VDDA and VDDD, level
+shifters included. The logic in d_cosim draws nothing there, and the flow's
+power report puts the logic's own share at 81 uW at 32 MHz (typical corner,
+1.2 V, inputs toggling once in ten clocks). That share is left out of the
+row's figure. With it the total is about 282 uW, still under 400 uW, and the
+host can stop CLK once DONE is high, since the logic then holds its state.
 
 Not met or not measured in that run: the bandgap loop margin at ff_hot. No
 DC operating point converges there for the AC run, and the bench refuses
@@ -196,11 +208,11 @@ clock domain.
 | power_uw | 80.97 uW | typical, 32 MHz |
 | area_um2 | 2914 um2 | 29 flip-flops and 157 other cells, 40% of the core |
 
-These figures come from `signoff sim signoff/pyrcal.toml flow` on the working
-tree that added the flow, which took about 1 min 10 s on two cores. That run
-was not part of a CI run. The setup slack is set by the 6.25 ns port budgets,
-and the paths between registers have more. The flow's own setup and hold
-figures were 24.09 and 0.13 ns.
+These figures come from the bench `flow` in the clean-clone CI run of commit
+3622e42, and `signoff sim signoff/pyrcal.toml flow` printed the same on the
+working tree that added the flow, in about 1 min 10 s on two cores. The setup
+slack is set by the 6.25 ns port budgets, and the paths between registers
+have more. The flow's own setup and hold figures were 24.09 and 0.13 ns.
 
 A few settings differ from the platform's defaults:
 - The clock tree keeps to the library's fanout limit of 8 (CTS_CLUSTER_SIZE 8,
@@ -273,21 +285,37 @@ layouts and our extraction), runs the tests and the rule script, and then
 `signoff run` on every configuration in signoff/, printing the time of each.
 
 `.ci/run` runs the configurations side by side. In the clean-clone run of
-commit 7d9275b the whole run took 35 min 30 s on 8 cores: signoff/bandgap.toml
-57 s, signoff/sense_resistor.toml 110 s, signoff/pyrcal_crossings.toml
-1137 s and signoff/pyrcal.toml 2092 s, all but the first minutes of it
-overlapping. The clean-clone run of commit b3928f1, which printed the same
-figures, took 34 min 0 s (44, 106, 1209 and 2006 s). Most of the models
-configuration is its 33 cal runs, each about 220 s of one core when it has
-the core to itself, which signoff starts first; its three tempco runs, with
-their 5 ns steps, start after them and end the run about 13 minutes later.
-The run is above its 30 minute aim by some 4 to 6 minutes.
+commit 3622e42 the whole run took 57 min 17 s on 8 cores: signoff/bandgap.toml
+49 s, signoff/sense_resistor.toml 126 s, signoff/pyrcal_crossings.toml
+1367 s and signoff/pyrcal.toml 3393 s. Of the last, the spec rows took
+2591 s and the planted faults 801 s, which signoff runs after them. Most of
+the spec time is the 33 cal runs, each about 220 s of one core when it has
+the core to itself, and the three tempco runs and the three model runs
+(about 7 min of one core each, 4.5 min of it the held-code trim search) take
+most of the rest. The fault on the replica reruns the model bench at every
+corner, and signoff ran two of those side by side and the third after them,
+so nearly all of the fault time is the model bench. The run is some 27 minutes above its 30
+minute aim. Before the model, the logic bench, the flow and the faults were
+added, the clean-clone run of commit dc8b54a took 32 min 58 s.
 
 Other make targets: `make flow` takes the calibration logic through
-OpenROAD into build/flow, `make crossings`, `make records` and `make
-tempco-mismatch` run the cases outside CI that doc/crossings.rst records,
-`make plots` draws the datasheet curves (below) and `make signoff` runs every
-configuration.
+OpenROAD into build/flow, `make logic` runs the logic bench into build/logic,
+`make crossings`, `make records` and `make tempco-mismatch` run the cases
+outside CI that doc/crossings.rst records, `make model-records` runs the
+model's long cases that doc/model.rst records, `make plots` draws the
+datasheet curves (below) and `make signoff` runs every configuration.
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project. Its
+first lines say that it is a deliberate test bug.
+
+| fault | patch | slip | caught by |
+|---|---|---|---|
+| npn_on_wrong_emitter (signoff/bandgap.toml) | tests/faults/bandgap_emitter_net.patch | one 8x-side npn of the drawn array wired to the wrong emitter bus | LVS of the bandgap core |
+| replica_mirror_length | tests/faults/replica_length.patch | the replica's mirror device entered with L = 9 um in place of 10 um | model_current (the model follows the transistors, so model_agreement holds) |
+| vi_pair_on_one_tail | tests/faults/vi_amp_pair_source.patch | the second input device of the V-to-I amplifier left on the first tail node | vi_loop |
+| kept_bit_reversed | tests/faults/logic_kept_bit.patch | the logic keeps the inverse of the comparator's decision | logic_bench |
 
 ## Datasheet curves
 
@@ -316,11 +344,15 @@ extracted bandgap core and sense resistor.
 
 The calibration record is sampled every 0.25 us from the end of the supply
 ramp to DONE + 1 us (89 samples at tt), with the code read from the TRIM pins.
-No PNG of these is committed yet. They are to be drawn from a clean-clone CI
-run.
+The committed PNGs were drawn by `make plots` from the run folder of the
+clean-clone CI run of commit 3622e42.
 
 ## Documents
 
+- `doc/datasheet.rst` describes the IP for an integrator, with every row of
+  the specification and its run.
+- `doc/model.rst` holds the model's equations, how its figures are taken and
+  its long cases.
 - `doc/design_review.rst` holds the review table of the plan and of the first
   whole circuit.
 - `doc/failures.rst` holds the design failures met so far, with cause and fix.
