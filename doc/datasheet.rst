@@ -104,8 +104,8 @@ settle and then decides bits 5 to 0, 64 clocks each:
        high) keeps the bit
 
 After bit 0 the replica and the comparator are switched off, and DONE rises
-64 clocks later, once the output has recovered. The whole search takes 576
-clocks (18 us) after ready. The code is then held until the next reset, and
+64 clocks later, once the output has recovered. The whole search takes about 580
+clocks (18 us) after ready, synchronisers included. The code is then held until the next reset, and
 the host may stop CLK.
 
 Electrical characteristics
@@ -351,12 +351,13 @@ corners (tempco bench).
 
 .. image:: iout_vout.png
 
-IOUT against the output pin voltage, from 0.5 V to VDDA - 0.8 V (dcsweep
-bench).
+IOUT against the output pin voltage, from 0.5 V to VDDA - 0.8 V, at code
+32 rather than the calibrated code (dcsweep bench).
 
 .. image:: iout_vdda.png
 
-IOUT against VDDA from 3.0 to 3.6 V (dcsweep bench).
+IOUT against VDDA from 3.0 to 3.6 V with the output at 1.5 V, at code 32
+(dcsweep bench).
 
 .. image:: calibration.png
 

@@ -294,8 +294,10 @@ the core to itself, and the three tempco runs and the three model runs
 (about 7 min of one core each, 4.5 min of it the held-code trim search) take
 most of the rest. The fault on the replica reruns the model bench at every
 corner, and signoff ran two of those side by side and the third after them,
-so nearly all of the fault time is the model bench. The run is some 27 minutes above its 30
-minute aim. Before the model, the logic bench, the flow and the faults were
+so nearly all of the fault time is the model bench. The run is some 27
+minutes above its 30 minute aim. The clean-clone run of commit d45df90,
+which added the docs and curves to 3622e42, printed the same figures in
+54 min 57 s. Before the model, the logic bench, the flow and the faults were
 added, the clean-clone run of commit dc8b54a took 32 min 58 s.
 
 Other make targets: `make flow` takes the calibration logic through
