@@ -104,9 +104,9 @@ settle and then decides bits 5 to 0, 64 clocks each:
        high) keeps the bit
 
 After bit 0 the replica and the comparator are switched off, and DONE rises
-64 clocks later, once the output has recovered. The whole search takes about 580
-clocks (18 us) after ready, synchronisers included. The code is then held until the next reset, and
-the host may stop CLK.
+64 clocks later, once the output has recovered. The whole search takes
+about 580 clocks (18 us) after ready, synchronisers included. The code is
+then held until the next reset, and the host may stop CLK.
 
 Electrical characteristics
 --------------------------
