@@ -38,6 +38,7 @@ lint: $(RTL)
 test: all
 	tclsh tests/run.tcl
 	tclsh tests/nodesets.tcl
+	tclsh tests/op_check.tcl
 	tclsh tests/logic.tcl
 	tclsh tests/model.tcl
 	tclsh tests/plots.tcl

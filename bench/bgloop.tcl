@@ -4,17 +4,18 @@
 #
 # 1. The two copies of bench/bgloop_circuit.inc power up on a 10 us ramp, and
 #    the node voltages of the run's last point are kept.
-# 2. Those voltages are the nodesets of a DC operating point, which must come
-#    from Newton iteration alone, and the Middlebrook AC run starts from it.
+# 2. Those voltages are the nodesets of a DC operating point on a plain DC
+#    supply, and the Middlebrook AC run starts from it.
 #
-# The operating point is not left to ngspice: its last fallback, a transient
-# operating point, leaves the devices in a state from which the AC analysis
-# read +180 degrees at 1 mHz at tt, while a 1 mV step in the same circuit's
-# transient showed the loop negative (doc/failures.rst).
+# The operating point is accepted only if Newton iteration found it from the
+# nodesets, VREF is within 1 mV of the power-up's last point and the start-up
+# detector is high (bench/op_check.tcl). ngspice's transient operating point
+# on the ramp's 0 V at t = 0 read like a dead core (doc/failures.rst).
 
 set root [pwd]
 source [file join $root bench command_bench.tcl]
 source [file join $root bench raw_nodesets.tcl]
+source [file join $root bench op_check.tcl]
 
 lassign [signoff_paths] header netlist dir
 set circuit [file join $root bench bgloop_circuit.inc]
@@ -29,6 +30,7 @@ write_file powerup.sp [join [list \
     ".include \"$header\"" \
     ".include \"$netlist\"" \
     ".include \"$circuit\"" \
+    "vsup vsrc 0 pwl(0 0 10u {vdd})" \
     ".control" \
     "set num_threads=1" \
     "set filetype=ascii" \
@@ -49,16 +51,18 @@ write_file loop.sp [join [list \
     ".include \"$netlist\"" \
     ".include \"$circuit\"" \
     ".include nodesets.inc" \
+    "vsup vsrc 0 dc {vdd}" \
     ".control" \
     "set num_threads=1" \
     "op" \
     "let vref_v = v(vref1)" \
     "let vcmp_v = v(vcmp1)" \
+    "let det_v = v(xsu1.det)" \
+    "let vdda_v = v(vdda1)" \
     "echo \"vref_v = \$&vref_v\"" \
     "echo \"vcmp_v = \$&vcmp_v\"" \
-    "if vref_v < 1" \
-    "  echo \"Error: operating point not conducting\"" \
-    "end" \
+    "echo \"det_v = \$&det_v\"" \
+    "echo \"vdda_v = \$&vdda_v\"" \
     "ac dec 40 10 1g" \
     "let tv = -v(out1) / v(vref1)" \
     "let ti = -i(vmeas) / (1 + i(vmeas))" \
@@ -66,11 +70,11 @@ write_file loop.sp [join [list \
     ".endc" \
     ".end"] "\n"]
 set output [ngspice loop.sp]
-if {[string first "Transient op" $output] >= 0} {
-    fail "the operating point needed ngspice's transient fallback"
+if {[catch {operating_point_check $output [dict get $voltages vref1]} message]} {
+    fail $message
 }
 foreach line [split $output "\n"] {
-    if {[regexp {^(vref_v|vcmp_v|loop_low_db|phase_low_deg|ugf_hz|pm_deg) = (\S+)$} $line -> name value]} {
+    if {[regexp {^(vref_v|vcmp_v|det_v|loop_low_db|phase_low_deg|ugf_hz|pm_deg) = (\S+)$} $line -> name value]} {
         puts "$name = $value"
     }
 }

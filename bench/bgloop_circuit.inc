@@ -1,7 +1,7 @@
 * The bandgap loop's circuit: two copies of the core, amplifier, bias and
-* start-up, each with its own supply, for bench/bgloop.tcl. The supply's pwl
-* ramp serves the power-up that finds the operating point; the DC and AC
-* analyses see its dc value.
+* start-up, each with its own supply, for bench/bgloop.tcl. The deck that
+* includes it sets the supply source vsup at node vsrc: a ramp for the
+* power-up, and a plain DC value for the operating point and the AC run.
 
 * Middlebrook double injection at the amplifier output. Copy 1 takes the
 * voltage injection and copy 2 the current injection, so one AC run gives both.
@@ -9,7 +9,6 @@
 * Each copy has its own 10 ohm supply: sharing one, the amplifier output of
 * copy 1, driven by the injection, moved the supply of copy 2 and the two
 * measurements mixed (at ss_cold the loop gain read +179 degrees).
-vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
 rsup1 vsrc vdda1 10
 rsup2 vsrc vdda2 10
 

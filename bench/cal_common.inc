@@ -40,10 +40,21 @@ xdut vdda vddd 0 iout rext clk rst_n done trim0 trim1 trim2 trim3 trim4 trim5 py
 set num_threads=1
 shell ln -sfn $ROOT/build/rtl/pyrcal_cal.vvp pyrcal_cal.vvp
 save v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(xdut.strobe) v(rext) i(vout) i(vdda_source) i(vddd_source)
+
+* The run pauses at DONE and goes on for the 1 us that the measurement reads;
+* a run that never reaches DONE ends at t_stop and fails its measures.
+let half = vddd_v / 2
+stop when v(done) > $&half
 tran 1n $&t_stop_s 0 4n
+let t_paused = time[length(time) - 1]
+if t_paused < t_stop_s - 1.1u
+  let t_finish = t_paused + 1.02u
+  delete all
+  stop when time > $&t_finish
+  resume
+end
 
 * time to DONE from the end of the ramp
-let half = vddd_v / 2
 meas tran t_done_s when v(done)=$&half rise=1
 let t_done_us = (t_done_s - ramp_end_s) * 1e6
 
