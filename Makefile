@@ -39,6 +39,7 @@ test: all
 	tclsh tests/run.tcl
 	tclsh tests/nodesets.tcl
 	tclsh tests/op_check.tcl
+	tclsh tests/run_times.tcl
 	tclsh tests/logic.tcl
 	tclsh tests/model.tcl
 	tclsh tests/plots.tcl
