@@ -1,13 +1,5 @@
 #!/usr/bin/env tclsh
-# Real-number model against the transistors at one corner, run by signoff as a
-# command bench from the project's root.
-#
-# The transistors' calibrated current comes from the held-code trim search and
-# a held-code run at the code it finds. The same run and three block runs (the
-# bandgap loop alone over temperature, the sense resistor at every code, the
-# comparator) give the model's figures, which are written to
-# pyrcal_params.svh. The model then calibrates itself with the real logic in
-# Icarus, and the two currents are compared.
+# Real-number model against the full calibration on transistors at one corner
 
 set root [pwd]
 source [file join $root bench command_bench.tcl]
@@ -23,6 +15,9 @@ set vdd $::env(SIGNOFF_VDD)
 set temp $::env(SIGNOFF_TEMP)
 set bench [file join $root bench]
 
+# cal_common.inc links the logic's compiled .vvp from $ROOT
+set ::env(ROOT) $root
+
 proc deck {name title lines} {
     global header netlist
     write_file $name.sp [join [concat [list $title ".include \"$header\"" ".include \"$netlist\""] \
@@ -32,23 +27,18 @@ proc deck {name title lines} {
 
 cd $dir
 
-# trim search with the code held between trials
-set output [deck search "model: held-code trim search" [list \
-    ".include \"$bench/held_code.inc\"" \
-    "vdda_source vdda_src 0 dc {vdd} pwl(0 0 1u 0 11u {vdd})" \
-    "vout iout_src 0 dc 1.5 pwl(0 0 1u 0 11u 1.5)" \
-    ".control" \
-    "set num_threads=1" \
-    "set t_step = 10n" \
-    "set t_settle = 25u" \
-    "set t_max = 5n" \
-    "save v(rext) v(xdut.vcmp)" \
-    ".include \"$bench/trim_search.inc\"" \
-    "echo \"code = \$&code\"" \
-    ".endc"]]
-set code [expr {int([dict get [printed_values $output code] code])}]
+# calibration on transistors, as the cal bench runs it
+set output [deck cal "model: calibration on transistors" [list \
+    ".include \"$root/spice/pyrcal.sp\"" \
+    ".include \"$bench/cal_supply.inc\"" \
+    ".include \"$bench/cal_common.inc\""]]
+if {[catch {calibration_result [printed_values $output {code i_out_ua done}]} result]} {
+    fail $result
+}
+lassign $result code_tr i_tr_ua
 
-# held-code run at that code, times in seconds
+# Held-code run at the calibration's code, times in seconds. No figure of the
+# model comes from the calibration's current, so its code can be reused here.
 if {$vdd < 3.0} {
     fail "the held-code run needs VDDA of 3.0 V or more, not $vdd V"
 }
@@ -62,7 +52,7 @@ set dv [expr {$vdd > 3.45 ? -0.3 : 0.3}]
 set t_g [expr {$t_e + max($vdd + $dv - 3.0, 0.02) / 0.2e6}]
 set t_f [expr {$t_g + 0.25 / 0.02e6}]
 set params {}
-foreach name {code_held t_up t_a t_b t_c t_d t_e t_f t_g dv} value [list $code $t_up $t_a $t_b $t_c $t_d $t_e $t_f $t_g $dv] {
+foreach name {code_held t_up t_a t_b t_c t_d t_e t_f t_g dv} value [list $code_tr $t_up $t_a $t_b $t_c $t_d $t_e $t_f $t_g $dv] {
     lappend params ".param $name=$value"
 }
 set output [deck held "model: held-code run" [concat $params [list ".include \"$bench/model_held.inc\""]]]
@@ -83,7 +73,7 @@ set comparator [printed_values [deck comparator "model: comparator" \
     [list ".include \"$bench/model_comparator.inc\""]] {cmp_offset_v cmp_delay_s}]
 
 # model figures
-if {[catch {model_params $vdd $temp $code $dv $held $core $sense $comparator} figures]} {
+if {[catch {model_params $vdd $temp $code_tr $dv $held $core $sense $comparator} figures]} {
     fail $figures
 }
 write_file pyrcal_params.svh [params_svh $figures]
@@ -102,15 +92,18 @@ set model_output [read $handle]
 close $handle
 set model [printed_values $model_output {code i_model_ua t_done_us}]
 
-set i_tr_ua [expr {[dict get $held iout_b] * 1e6}]
 set i_model_ua [dict get $model i_model_ua]
-puts "code_tr = $code"
+if {[catch {agreement_pct $i_model_ua $i_tr_ua} err_pct]} {
+    fail $err_pct
+}
+puts "code_tr = $code_tr"
 puts "i_tr_ua = [format %.4f $i_tr_ua]"
 puts "code_model = [expr {int([dict get $model code])}]"
 puts "i_model_ua = [format %.4f $i_model_ua]"
-puts "err_pct = [format %.4f [expr {abs($i_model_ua - $i_tr_ua) / $i_tr_ua * 100}]]"
+puts "err_pct = [format %.4f $err_pct]"
 puts "t_done_model_us = [dict get $model t_done_us]"
 puts "rs_fit_pct = [format %.4f [lindex [sense_fit $sense] 2]]"
+puts "out_replica = [format %.6f [expr {[dict get $figures OUT_RATIO] / [dict get $figures REPLICA_RATIO]}]]"
 dict for {name value} $figures {
     puts "[string tolower $name] = $value"
 }

@@ -20,7 +20,7 @@ set num_threads=1
 save v(vref) v(vcmp)
 foreach t -40 27 85
   option temp = $t
-  tran 10n 30u 0 5n uic
+  tran 10n 30u 0 10n uic
   let t_last = time[length(time) - 1]
   if t_last lt 30u * 0.999
     echo "Error: the core power-up at $t C stopped at $&t_last s"

@@ -28,18 +28,11 @@ proc read_case {path} {
     return [list $values $expects]
 }
 
-set failed 0
-set count 0
-foreach path [lsort [glob -directory [file join $here cases] model_*.txt]] {
-    set name [file rootname [file tail $path]]
-    lassign [read_case $path] values expects
-    set status [catch {
-        set figures [model_params [dict get $values vdd] [dict get $values temp] [dict get $values code] \
-            [dict get $values dv] $values $values $values $values]
-        dict set figures rs_fit_pct [lindex [sense_fit $values] 2]
-    } message]
+# Each expect line of a case is checked against the figures of its run, or
+# against the run's error
+proc check_expects {name expects status message figures misses} {
+    set failed 0
     foreach expect $expects {
-        incr count
         if {$expect eq "error"} {
             set pass $status
             set seen [expr {$status ? "error: $message" : "no error"}]
@@ -54,6 +47,41 @@ foreach path [lsort [glob -directory [file join $here cases] model_*.txt]] {
         }
         incr failed [report_case $name $pass $seen $misses $expect]
     }
+    return $failed
+}
+
+set failed 0
+set count 0
+
+# figures from the block runs
+foreach path [lsort [glob -directory [file join $here cases] model_*.txt]] {
+    set name [file rootname [file tail $path]]
+    if {[string match model_agreement_* $name]} {
+        continue
+    }
+    lassign [read_case $path] values expects
+    set figures {}
+    set status [catch {
+        set figures [model_params [dict get $values vdd] [dict get $values temp] [dict get $values code] \
+            [dict get $values dv] $values $values $values $values]
+        dict set figures rs_fit_pct [lindex [sense_fit $values] 2]
+    } message]
+    incr count [llength $expects]
+    incr failed [check_expects $name $expects $status $message $figures $misses]
+}
+
+# the calibration on transistors against the model's current
+foreach path [lsort [glob -directory [file join $here cases] model_agreement_*.txt]] {
+    set name [file rootname [file tail $path]]
+    lassign [read_case $path] values expects
+    set figures {}
+    set status [catch {
+        lassign [calibration_result $values] code current
+        set figures [dict create code_tr $code i_tr_ua $current \
+            err_pct [agreement_pct [dict get $values i_model_ua] $current]]
+    } message]
+    incr count [llength $expects]
+    incr failed [check_expects $name $expects $status $message $figures $misses]
 }
 
 # the model with ideal figures, in both simulators: code 32 and 10.000 uA

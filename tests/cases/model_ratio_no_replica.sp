@@ -1,0 +1,11 @@
+Replica off, which must fail
+* expect error
+.param i_out=10u i_rep=0
+.include model_ratio_fixture.inc
+.control
+set num_threads=1
+save v(rext) i(vout) @rext[i]
+tran 10n 2u
+.include ../../bench/measure_ratio.inc
+.endc
+.end
