@@ -44,7 +44,7 @@ let rep_off = t_a + 1n
 alter @vrep_en[pwl] = [ 0 $&vddd_v $&t_a $&vddd_v $&rep_off 0 ]
 
 save v(vdda) v(rext) v(ready) i(vout) v(xdut.vref) v(xdut.vcmp) v(xdut.sense) v(xdut.xstartup.sgood) v(xdut.xstartup.det)
-* The 10 ns largest step reads the figures of 5 ns to about 1e-5 in two thirds
+* The 10 ns largest step reads the figures of 5 ns within 2e-4 in about 70%
 * of the time. Keep it well below 50 ns, where power-ups have stopped at an npn.
 tran 10n $&t_f 0 10n uic
 let t_last = time[length(time) - 1]

@@ -10,8 +10,8 @@ vout iout_src 0 dc 1.5 pwl(0 0 10u 1.5)
 set num_threads=1
 alter vrep_en dc = $&vddd_v
 
-* The ratio is read at the end of a power-up: at ff_hot Newton, gmin and
-* source stepping all fail from that point's nodesets, as in the bgloop bench.
+* The ratio is read at the end of a power-up, because at ff_hot Newton, gmin
+* and source stepping all fail from that point's nodesets, as in the bgloop bench.
 save v(rext) i(vout) @rext[i]
 tran 10n 20u 0 10n uic
 let t_last = time[length(time) - 1]

@@ -45,40 +45,136 @@ Figures from the transistors
 
 bench/model.tcl runs, at one corner:
 
-1. the held-code trim search of the other held-code benches, which gives the
-   transistors' code;
-2. a held-code run at that code. VDDA starts the core at 2.75 V and crosses
+1. the calibration on transistors. Its deck is the cal bench's circuit and
+   measurement (bench/cal_supply.inc and bench/cal_common.inc, the logic in
+   d_cosim), and its final code and IOUT at 1.5 V are the bench's code_tr
+   and i_tr_ua;
+2. a held-code run at code_tr. VDDA starts the core at 2.75 V and crosses
    the supply-good trip at 0.02 V/us both ways, because the trip comparator
    lags by about 1 us near its threshold (it read 3.04 V at 0.1 V/us at tt).
    The run gives VREF, VCMP, V\ :sub:`os`, both leg ratios, the replica
    node's decay after the replica is switched off, the output conductance
    (1.5 to 2.0 V), the line figures (a 0.3 V step), the ripple figures (50 mV
-   at 1 MHz for four periods) and the trips and the timer. Its IOUT at
-   1.5 V is the transistors' calibrated current;
+   at 1 MHz for four periods) and the trips and the timer;
 3. the bandgap loop alone at -40, 27 and 85 C, for a\ :sub:`1` and
    a\ :sub:`2`;
 4. the sense resistor at every code and at code 32 over temperature;
 5. the comparator alone, a DC sweep for its preamplifier's balance and one
    strobe for its delay.
 
-The model then calibrates itself after a 10 us ramp, as the cal bench does.
-model_agreement holds its current within 1% of the transistors', and the
-project row model_current holds it within 9.6 to 10.4 uA. Since the model
-takes every figure from the circuit, a slip such as a replica device of the
-wrong length moves both currents together. model_agreement cannot see it,
-and model_current does (the fault replica_mirror_length).
+No figure of the model is taken from the calibration's current. The
+calibration only chooses the code at which the held-code run is made, and
+the figures of that run hardly depend on the code. The model then
+calibrates itself after a 10 us ramp, as the cal bench does. The bench
+prints ``err_pct = 100 |i_model_ua - i_tr_ua| / i_tr_ua``, which
+model_agreement holds within 1%. The project row model_current holds
+the model's own current within 9.6 to 10.4 uA. Since the model takes every
+figure from the circuit, a slip such as a replica device of the wrong length
+moves both currents together, and model_agreement cannot see it. The
+project row replica_ratio reads that slip directly (below).
 
 The core's start is read where the start-up's detector rises on the
 bench's 5 us ramp to 2.75 V, which is the plateau itself at every corner.
 That figure only matters below the supply-good trip, where ready is low.
 
-The model reproduces the held-code search, which compares V(REXT) with VCMP
-directly. The full transistor calibration, with the comparator's latch and
-the strobe's kick, ended one step lower in two cases: at ss_cold (code 25
-against 26 of the held-code search, CI run of commit 7d9275b) and with REXT
-3% high at tt (code 36 against the model's 37, ``make records`` on 7d9275b).
-In both the replica voltage at the higher code lies within a fraction of a
-millivolt of VCMP, so the comparator's own dynamic offset decides there.
+Agreement
+---------
+
+The model bench was run with ``signoff sim signoff/pyrcal.toml model
+--corner C --samples 0`` on the working tree of commit cceafd6, with the
+bandgap core and the sense resistor extracted and the other blocks from
+their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code_tr
+     - i_tr_ua
+     - code_model
+     - i_model_ua
+     - err_pct
+   * - tt
+     - 33
+     - 10.0460
+     - 33
+     - 10.0463
+     - 0.0030
+   * - ss_cold
+     - 25
+     - 10.1399
+     - 26
+     - 10.0326
+     - 1.0584
+   * - ff_hot
+     - 42
+     - 9.9681
+     - 42
+     - 9.9682
+     - 0.0010
+
+At ss_cold the model misses model_agreement by one trim step. The
+transistors drop bit 1 at code 26, where the model keeps it. By the model's
+figures the settled replica voltage at code 26 lies 5.35 mV above VCMP, but
+on transistors the search decides before the V-to-I loop has settled. A
+hand run of the model bench's calibration deck at ss_cold with more nodes
+saved (same commit) read V(REXT) 5.25 mV below VCMP at that strobe, with
+V(SENSE) at 1.2011 V against the 1.2055 V of the held-code run. At the
+strobe of code 25 V(REXT) was 7.9 mV above VCMP against 18.2 mV settled,
+and at code 16 it was still rising by about 65 mV in the last 0.5 us. The
+model lets the sense current follow a code at once and only the replica
+node settle, so it decides on the settled voltage. At tt and ff_hot both
+searches end on the same code. The miss at ss_cold stands until the search
+on transistors settles there.
+
+The bench takes 333 s of one core at tt (``/usr/bin/time``, about 222 s of
+it the calibration, 61 s the held-code run, 23 s each the bandgap runs and
+the sense resistor), and 339 s at ss_cold and 334 s at ff_hot. With the
+held-code trim search in place of the calibration it took 409 s at tt
+(commit 0d6a30d). The held-code run and the bandgap runs use a 10 ns largest
+step. Against 5 ns at tt they read the bandgap figures unchanged and the
+held-code figures within 2e-4 (the replica node's decay moved most).
+
+Output-to-replica ratio
+-----------------------
+
+The calibration sets the replica current, and IOUT follows it by the ratio of
+the output and replica legs. The model holds that ratio as OUT_RATIO over
+REPLICA_RATIO of the held-code run, which the model bench prints as
+out_replica. bench/ratio.sp reads it on its own: a 20 us power-up at the
+reset code with the replica on and IOUT at 1.5 V, read at its last point by
+bench/measure_ratio.inc. A Newton operating point from the power-up's
+nodesets would be cheaper, but at ff_hot it does not converge, as in the
+bgloop bench. The project row replica_ratio holds the ratio within 0.995 to
+1.005.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ratio.out_replica
+     - model.out_replica
+     - ratio.out_replica with replica_mirror_length
+   * - tt
+     - 0.99996
+     - 1.000005
+     - 0.8975
+   * - ss_cold
+     - 0.999996
+     - 0.999999
+     - 0.8971
+   * - ff_hot
+     - 0.999999
+     - 0.999987
+     - 0.8978
+
+These are ``signoff sim`` runs of the working tree of commit cceafd6, the
+fault's with tests/faults/replica_length.patch applied to the working tree.
+A ratio run takes 25 to 31 s of one core. With the fault the model bench at
+tt read REPLICA_RATIO 1.114 against 1.000, the transistors ended at code 44
+and 9.060 uA and the model at code 45 and 8.982 uA. model_agreement held
+(0.85%) and model_current failed there, while replica_ratio, the row the
+fault names, fails at every corner.
 
 Records
 -------

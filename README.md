@@ -70,8 +70,9 @@ clean-clone runs of commits 7d9275b, b3928f1 and dc8b54a.
 | compliance | at most 0.5 % | 0.0069 % | ff_hot | extracted |
 | settling | at most 25 us | 22.7 us | ss_cold | extracted |
 | power | at most 400 uW | 201.5 uW, VDDA and VDDD of the cal bench; the logic's own 81 uW is left out (below) | tt | extracted |
-| model_agreement | at most 1 % | 0 % (codes 33, 26 and 42 at tt, ss_cold and ff_hot, the same as the transistors') | every corner | model against extracted |
+| model_agreement | at most 1 % | 1.058 %, not met (0.003 tt, 0.001 ff_hot), model against the calibration on transistors, `signoff sim` of cceafd6 (doc/model.rst) | ss_cold | model against extracted |
 | model_current (project) | 9.6 to 10.4 uA | 9.968 to 10.046 uA | ff_hot, tt | model |
+| replica_ratio (project) | 0.995 to 1.005 | 0.99996 (0.999996 ss_cold, 0.999999 ff_hot), `signoff sim` of cceafd6 | tt | extracted |
 | bandgap_loop | at least 45 deg | 66.4 deg at ss_cold, 74.4 at tt; ff_hot not measured (no operating point, on `signoff/pending`) | ss_cold | extracted |
 | vi_loop | at least 45 deg | 59.1 deg (62.7 tt, 65.0 ss_cold) | ff_hot | extracted |
 | startup | at most 1 % | 0.092 % | ss_cold, 1 us ramp | extracted |
@@ -153,13 +154,16 @@ too high and the bit is kept. The reset code is 100000.
 model/pyrcal_model.sv is a real-number model of the analog part, written as
 its equations around the real rtl/pyrcal_cal.sv, and it runs in Icarus and
 Verilator (doc/model.rst). bench/model.tcl, the bench `model`, takes every
-figure of the model from transistor runs at the corner: the held-code trim
-search, a held-code run at the code it finds, and the bandgap loop, the sense
-resistor and the comparator alone. It then runs the model's own calibration.
-The transistors' current is the held-code run's IOUT at 1.5 V. The row
-model_agreement holds the two within 1%, and the project row model_current
-holds the model's own current within 9.6 to 10.4 uA, because a slip that
-moves a figure of the model moves both currents together.
+figure of the model from transistor runs at the corner: a held-code run and
+the bandgap loop, the sense resistor and the comparator alone. It then runs
+the model's own calibration and compares it with the full calibration on
+transistors, the cal bench's deck with the logic in d_cosim, run inside the
+same bench. The row model_agreement holds the two within 1%. The held-code
+run is made at the code of that calibration, and no figure of the model is
+taken from its current. The project row model_current holds the model's own
+current within 9.6 to 10.4 uA, because a slip that moves a figure of the
+model moves both currents together. The project row replica_ratio
+(bench/ratio.sp) holds the output-to-replica current ratio within 0.5% of 1.
 
 bench/logic_tb.sv is the self-checking bench of the logic inside the model.
 At the figures of each corner (tests/cases/model_params_*.svh, printed by the
@@ -298,7 +302,11 @@ so nearly all of the fault time is the model bench. The run is some 27
 minutes above its 30 minute aim. The clean-clone run of commit d45df90,
 which added the docs and curves to 3622e42, printed the same figures in
 54 min 57 s. Before the model, the logic bench, the flow and the faults were
-added, the clean-clone run of commit dc8b54a took 32 min 58 s.
+added, the clean-clone run of commit dc8b54a took 32 min 58 s. Since commit
+cceafd6 the model bench runs the calibration on transistors in place of the
+held-code trim search, 333 s of one core at tt against 409 s before
+(doc/model.rst), and the replica fault reruns the ratio bench, 25 to 31 s a
+corner, in place of the model bench. No CI run has been made of it yet.
 
 Other make targets: `make flow` takes the calibration logic through
 OpenROAD into build/flow, `make logic` runs the logic bench into build/logic,
@@ -315,7 +323,7 @@ first lines say that it is a deliberate test bug.
 | fault | patch | slip | caught by |
 |---|---|---|---|
 | npn_on_wrong_emitter (signoff/bandgap.toml) | tests/faults/bandgap_emitter_net.patch | one 8x-side npn of the drawn array wired to the wrong emitter bus | LVS of the bandgap core |
-| replica_mirror_length | tests/faults/replica_length.patch | the replica's mirror device entered with L = 9 um in place of 10 um | model_current (the model follows the transistors, so model_agreement holds) |
+| replica_mirror_length | tests/faults/replica_length.patch | the replica's mirror device entered with L = 9 um in place of 10 um | replica_ratio (0.8975 at tt) |
 | vi_pair_on_one_tail | tests/faults/vi_amp_pair_source.patch | the second input device of the V-to-I amplifier left on the first tail node | vi_loop |
 | kept_bit_reversed | tests/faults/logic_kept_bit.patch | the logic keeps the inverse of the comparator's decision | logic_bench |
 
