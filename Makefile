@@ -38,6 +38,7 @@ lint: $(RTL)
 test: all
 	tclsh tests/run.tcl
 	tclsh tests/nodesets.tcl
+	tclsh tests/bipolar_off.tcl
 	tclsh tests/op_check.tcl
 	tclsh tests/run_times.tcl
 	tclsh tests/logic.tcl

@@ -5,7 +5,7 @@
 # 1. The two copies of bench/bgloop_circuit.inc power up on a 10 us ramp, and
 #    the node voltages of the run's last point are kept.
 # 2. Those voltages are the nodesets of a DC operating point on a plain DC
-#    supply, and the Middlebrook AC run starts from it.
+#    supply, and the Middlebrook AC run starts from it. Every npn starts off.
 #
 # The operating point is accepted only if Newton iteration found it from the
 # nodesets, VREF is within 1 mV of the power-up's last point and the start-up
@@ -16,6 +16,7 @@ set root [pwd]
 source [file join $root bench command_bench.tcl]
 source [file join $root bench raw_nodesets.tcl]
 source [file join $root bench op_check.tcl]
+source [file join $root bench bipolar_off.tcl]
 
 lassign [signoff_paths] header netlist dir
 set circuit [file join $root bench bgloop_circuit.inc]
@@ -44,6 +45,15 @@ if {[catch {raw_last_voltages powerup.raw} voltages]} {
 }
 write_file nodesets.inc [nodeset_lines $voltages]
 
+# The kit's VBIC npn at 85 C and a few tens of nA fails Newton iteration
+# from ngspice's default junction guess (collector epi model), and so did the
+# whole loop at ff_hot. Started off, it converges; the point must still pass
+# the checks below.
+if {[catch {raw_bipolar_instances powerup.raw} bipolars]} {
+    fail $bipolars
+}
+write_file bipolar_off.inc [off_lines $bipolars]
+
 # 2. operating point from the nodesets, then the loop gain
 write_file loop.sp [join [list \
     "bandgap loop gain" \
@@ -54,6 +64,7 @@ write_file loop.sp [join [list \
     "vsup vsrc 0 dc {vdd}" \
     ".control" \
     "set num_threads=1" \
+    ".include bipolar_off.inc" \
     "op" \
     "let vref_v = v(vref1)" \
     "let vcmp_v = v(vcmp1)" \
