@@ -4,8 +4,10 @@
 #
 # 1. The two copies of bench/bgloop_circuit.inc power up on a 10 us ramp, and
 #    the node voltages of the run's last point are kept.
-# 2. Those voltages are the nodesets of a DC operating point on a plain DC
-#    supply, and the Middlebrook AC run starts from it. Every npn starts off.
+# 2. Those voltages are the nodesets of a trial operating point by Newton
+#    iteration alone. Where it fails, every npn starts off in step 3.
+# 3. The same nodesets give a DC operating point on a plain DC supply, and
+#    the Middlebrook AC run starts from it.
 #
 # The operating point is accepted only if Newton iteration found it from the
 # nodesets, VREF is within 1 mV of the power-up's last point and the start-up
@@ -45,25 +47,52 @@ if {[catch {raw_last_voltages powerup.raw} voltages]} {
 }
 write_file nodesets.inc [nodeset_lines $voltages]
 
-# The kit's VBIC npn at 85 C and a few tens of nA fails Newton iteration
-# from ngspice's default junction guess (collector epi model), and so did the
-# whole loop at ff_hot. Started off, it converges; the point must still pass
-# the checks below.
-if {[catch {raw_bipolar_instances powerup.raw} bipolars]} {
-    fail $bipolars
+# decks on a plain DC supply, from the nodesets, up to the control lines
+proc dc_deck_head {title} {
+    global header netlist circuit
+    return [list \
+        $title \
+        ".include \"$header\"" \
+        ".include \"$netlist\"" \
+        ".include \"$circuit\"" \
+        ".include nodesets.inc" \
+        "vsup vsrc 0 dc {vdd}" \
+        ".control" \
+        "set num_threads=1"]
 }
-write_file bipolar_off.inc [off_lines $bipolars]
 
-# 2. operating point from the nodesets, then the loop gain
-write_file loop.sp [join [list \
-    "bandgap loop gain" \
-    ".include \"$header\"" \
-    ".include \"$netlist\"" \
-    ".include \"$circuit\"" \
-    ".include nodesets.inc" \
-    "vsup vsrc 0 dc {vdd}" \
-    ".control" \
-    "set num_threads=1" \
+# 2. Newton alone from the nodesets, with ngspice's own junction guess. The
+# kit's VBIC npn at 85 C and a few tens of nA cycles from that guess and never
+# converges (its epi model), which left ff_hot without an operating point.
+# Where the trial fails, every npn starts off instead. Off npns are no cure
+# everywhere: at ss_cold they send Newton astray.
+write_file start.sp [join [concat [dc_deck_head "bandgap loop operating point trial"] [list \
+    "optran 1 0 0 0 1n 0" \
+    "op" \
+    "let start_vref = v(vref1)" \
+    "echo \"start_vref = \$&start_vref\"" \
+    ".endc" \
+    ".end"]] "\n"]
+catch {exec ngspice -b start.sp > start.log 2>@1}
+if {[catch {
+    set handle [open start.log]
+    set trial [read $handle]
+    close $handle
+    junction_start $trial
+} start]} {
+    fail "start.sp: $start"
+}
+set off_text ""
+if {$start eq "off"} {
+    if {[catch {raw_bipolar_instances powerup.raw} bipolars]} {
+        fail $bipolars
+    }
+    set off_text [off_lines $bipolars]
+}
+write_file bipolar_off.inc $off_text
+
+# 3. operating point from the nodesets, then the loop gain
+write_file loop.sp [join [concat [dc_deck_head "bandgap loop gain"] [list \
     ".include bipolar_off.inc" \
     "op" \
     "let vref_v = v(vref1)" \
@@ -79,7 +108,7 @@ write_file loop.sp [join [list \
     "let ti = -i(vmeas) / (1 + i(vmeas))" \
     ".include \"$measure\"" \
     ".endc" \
-    ".end"] "\n"]
+    ".end"]] "\n"]
 set output [ngspice loop.sp]
 if {[catch {operating_point_check $output [dict get $voltages vref1]} message]} {
     fail $message

@@ -54,3 +54,24 @@ proc off_lines {instances} {
     }
     return [join $lines "\n"]
 }
+
+# Reads the output of a trial operating point run with Newton iteration alone
+# (no gmin, source or transient fallback) that echoes "start_vref = number"
+# once converged. Returns "default" when Newton converged from ngspice's own
+# junction guess, "off" when it failed, and an error when the output shows
+# neither or both.
+proc junction_start {output} {
+    set converged 0
+    foreach {line value} [regexp -all -inline -line {^start_vref = (\S+)$} $output] {
+        set converged [expr {[string is double -strict $value]
+                && [regexp {^[-+]?[0-9.]} $value]}]
+    }
+    set failed [regexp -line {^DC solution failed} $output]
+    if {$converged && !$failed} {
+        return default
+    }
+    if {$failed && !$converged} {
+        return off
+    }
+    error "the trial operating point neither converged nor failed plainly"
+}

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Known-answer tests of bench/bipolar_off.tcl
+# Known-answer tests of bench/bipolar_off.tcl: the npn instances of a raw file
+# and the start a trial operating point calls for
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here report.tcl]
@@ -30,5 +31,26 @@ dict for {name expected} $cases {
     }
     incr failed [report_case $name $pass $seen $misses [string map {"\n" "; "} $expected]]
 }
-puts "[dict size $cases] cases, $failed failed"
+# trial output, then the start expected or "error"
+set starts {
+    start_converged default
+    start_failed off
+    start_crashed error
+    start_contradictory error
+    start_not_a_number error
+}
+
+dict for {name expected} $starts {
+    set handle [open [file join $here cases $name.txt]]
+    set output [read $handle]
+    close $handle
+    if {[catch {junction_start $output} result]} {
+        set seen "error: $result"
+    } else {
+        set seen $result
+    }
+    set pass [expr {$expected eq "error" ? [string match "error:*" $seen] : $seen eq $expected}]
+    incr failed [report_case $name $pass $seen $misses $expected]
+}
+puts "[expr {[dict size $cases] + [dict size $starts]}] cases, $failed failed"
 exit [expr {$failed > 0}]
