@@ -560,19 +560,129 @@ commit 7d9275b gave the same start-up figures and the same margins at tt and
 ss_cold; ``make crossings`` on that commit gave the same crossing margins. The zero now sits near 0.65 MHz, under
 the 0.6 to 0.9 MHz crossover.
 
-The bandgap loop at ff_hot has no operating point
---------------------------------------------------
+The bandgap loop at ff_hot had no operating point
+-------------------------------------------------
 
-At ff_hot (3.6 V, 85 C) the loop-gain deck of bench/bgloop.tcl finds no DC
-operating point, also with the 45 kohm resistor. Besides the attempts of the
-note above, hand runs of the deck tried ngspice's KLU solver, gmin of 1e-15
-and of 1e-10, abstol 1e-10, reltol 1e-3, vntol 1e-4 with abstol 1e-9, 100
-gmin steps, 100 source steps, and no nodesets at all: Newton fails from the
-settled state at once, gmin and source stepping fail, and the transient
-fallback ends in the zero state (VREF 0.05 V). With the start-up block taken
-out of both copies, true gmin stepping converges to VREF = 1.19317 V, the
-power-up's value; taking out any one of its four parts alone (supply-good
-comparator, supply monitor, ready timer, boost and injection) does not help.
-These were diagnostic runs, not a fix; the margin at ff_hot is not measured
-and the row stays on ``signoff/pending``.
+At ff_hot (3.6 V, 85 C) the loop-gain deck of bench/bgloop.tcl found no DC
+operating point, also with the 45 kohm resistor. The first attempts (KLU,
+gmin of 1e-15 and 1e-10, looser abstol, reltol and vntol, 100 gmin or source
+steps, no nodesets) ended in a transient fallback at VREF = 0.05 V, and that
+was read as a dead core. The cause of that reading was the bench itself: the
+loop deck took its supply from the power-up's ``dc {vdd} pwl(0 0 10u {vdd})``
+source, and an operating point sees a pwl at its value at t = 0, so every
+fallback solved an unpowered circuit.
+
+With a plain DC supply, Newton still failed at ff_hot, and so did dynamic
+gmin, true gmin and source stepping. The transient fallback landed on
+VREF = 1.19324 V with the detector high, 80 uV from the power-up's
+1.19316 V, but its AC analysis read +175 deg at 10 Hz, the loop of an
+inverted amplifier. Why the AC after ngspice's transient operating point
+disagrees with the circuit was not examined. More iterations, tighter or
+looser tolerances, KLU, shunts of 1e9 and 1e10 ohm, a longer power-up, a
+pull-up on the start-up's injection gate and the start-up taken out did not
+give a Newton solution.
+
+The cause is the kit's npn model, not the circuit. We bisected with Newton
+iteration alone (``optran 1 0 0 0 1n 0`` in the control section turns off
+the gmin, source and transient fallbacks, and a failed point then prints its
+last node voltages). The last Newton iterate of one copy of the loop was
+within 5 uV of the power-up's state at every node, so the iteration was
+cycling near the solution. The error amplifier, the bias and the start-up,
+each alone with its ports held by sources at the power-up's voltages,
+converged. The bandgap alone failed, also with its collectors, emitters and
+cascode gate held, with linear resistors in place of rhigh and rppd, and
+with its MOS and capacitors removed. One npn13G2 alone with its three
+terminals held is enough:
+
+.. list-table:: One npn13G2 at hbt bcs, VCB = 0.15 V, Newton alone, VBE from 0.30 to 0.70 V
+   :header-rows: 1
+
+   * - Temperature
+     - VBE that fails
+   * - -40 and 0 C
+     - none
+   * - 27 C
+     - 0.30 V
+   * - 50 C
+     - 0.30 and 0.35 V
+   * - 60 C
+     - 0.30 to 0.50 V
+   * - 70 C
+     - 0.30 and 0.35 V
+   * - 80 C
+     - 0.30 to 0.49 V
+   * - 85 C
+     - 0.30 to 0.48 V
+
+At 85 C a VBE of 0.44 V or less fails at every VCB from -0.1 to 2 V. The
+bandgap's 8x side runs at VBE = 0.474 V, about 40 nA a device, at ff_hot.
+The irregular pattern in temperature is that of a Newton cycle, not of a
+missing solution. In a scratch copy of the model, ``rci = 0`` (no
+quasi-saturation epi model) or ``avc1 = 0`` (no avalanche) made the single
+device and a whole copy of the loop converge by Newton, to VREF = 1.19316 V.
+The cycle starts from ngspice's first VBIC guess (VBE at the critical
+voltage and VBC at minus that). With the instance flag ``off`` the device
+starts at 0 V instead, and every case of the table converges. Every node of
+the circuit has its DC path. These were hand runs on the ff_hot header and
+cells of ``signoff sim`` bgloop at commit 7621636 (extracted bandgap core).
+
+The bench now runs a trial operating point by Newton alone from the
+nodesets. Where it fails, every npn of both copies is started off (``alter``
+lines built from the npn instances of the power-up's raw file,
+bench/bipolar_off.tcl) before the loop deck's operating point and AC run.
+Off is no cure everywhere: at ss_cold it sent Newton astray (node voltages
+past 100 V), so the default guess stays first. The acceptance in
+bench/op_check.tcl is unchanged and applies to both the operating point and
+the AC run's own.
+
+Started off where the trial fails, the loop converges by Newton at every
+corner we ran, on the power-up's state, and the margins at tt and ss_cold
+are those of the default start. At tt the off start was also run by hand on
+the same deck, and it gave the same 74.41 deg and 716 kHz.
+
+.. list-table:: bgloop after the change (``signoff sim``, commit 1e4efea, extracted bandgap core, schematic amplifier, bias and start-up)
+   :header-rows: 1
+
+   * - Corner
+     - npn start
+     - VREF at the operating point
+     - VREF after the power-up
+     - Crossover
+     - Phase margin
+   * - tt
+     - default
+     - 1.20002 V
+     - 1.20002 V
+     - 716 kHz
+     - 74.4 deg
+   * - ss_cold
+     - default
+     - 1.20456 V
+     - 1.20456 V
+     - 763 kHz
+     - 66.4 deg
+   * - ff_hot
+     - off
+     - 1.19316 V
+     - 1.19316 V
+     - 627 kHz
+     - 76.0 deg
+   * - ff_hot_3v0
+     - off
+     - 1.19315 V
+     - 1.19315 V
+     - 609 kHz
+     - 74.6 deg
+   * - ff_wcs_hot
+     - off
+     - 1.18587 V
+     - 1.18587 V
+     - 634 kHz
+     - 82.1 deg
+
+tt, ss_cold and ff_hot ran with signoff/pyrcal.toml, the two crossings with
+records/pyrcal_records.toml. The circuit did not change, so the start-up
+bench was not rerun, and no clean-clone CI run has been made of this
+commit. A bench takes about 50 s, against 128 s for the failing ff_hot run
+before.
 
