@@ -8,7 +8,7 @@ RTL := rtl/pyrcal_cal.sv rtl/pyrcal_cal_cosim.sv
 VVP := build/rtl/pyrcal_cal.vvp
 SIGNOFF_CONFIG := signoff/pyrcal.toml
 
-.PHONY: all rtl lint layout rules test cal-tt flow logic crossings records model-records tempco-mismatch plots signoff clean
+.PHONY: all rtl lint layout rules test cal-tt cal-strobe flow logic crossings records model-records tempco-mismatch plots signoff clean
 
 all: rtl lint layout
 
@@ -41,11 +41,36 @@ test: all
 	tclsh tests/logic.tcl
 	tclsh tests/model.tcl
 	tclsh tests/plots.tcl
+	tclsh tests/cal_strobe.tcl
 	$(MAKE) rules-test
 
 # one calibration at the typical corner
 cal-tt: all
 	signoff sim $(SIGNOFF_CONFIG) cal --corner tt --samples 0
+
+# Outside CI: the calibration read at each strobe, then the held trial codes of
+# its own final code at the same corner, and their comparison (doc/settling.rst)
+STROBE_CONFIG := bench/cal_strobe.toml
+STROBE_CORNERS := tt ss_cold ff_hot
+STROBE_RUNS := build/records/cal_strobe
+
+cal-strobe: all
+	mkdir -p $(STROBE_RUNS)
+	signoff sim $(STROBE_CONFIG) cal_strobe -j 3 --corner $(shell echo $(STROBE_CORNERS) | tr " " ,) \
+	    --samples 0 --out $(STROBE_RUNS)/search > $(STROBE_RUNS)/search.log 2>&1 \
+	    || { cat $(STROBE_RUNS)/search.log; exit 1; }
+	@for corner in $(STROBE_CORNERS); do \
+	    code=$$(tclsh bench/cal_strobe.tcl code $(STROBE_RUNS)/search/spec/cal_strobe/$$corner/run.log) || exit 1; \
+	    ( signoff sim $(STROBE_CONFIG) cal_strobe_held --corner $$corner --samples 0 --at final_code=$$code \
+	        --out $(STROBE_RUNS)/held_$$corner > $(STROBE_RUNS)/held_$$corner.log 2>&1; \
+	      echo $$? > $(STROBE_RUNS)/held_$$corner.status ) & \
+	done; wait; \
+	status=0; for corner in $(STROBE_CORNERS); do \
+	    echo "strobes at $$corner"; \
+	    [ "$$(cat $(STROBE_RUNS)/held_$$corner.status)" = 0 ] || { cat $(STROBE_RUNS)/held_$$corner.log; status=1; }; \
+	    tclsh bench/cal_strobe.tcl table $(STROBE_RUNS)/search/spec/cal_strobe/$$corner/run.log \
+	        $(STROBE_RUNS)/held_$$corner/spec/cal_strobe_held/*/run.log || status=1; \
+	done; exit $$status
 
 # calibration logic through OpenROAD-flow-scripts into build/flow
 flow:
