@@ -50,25 +50,29 @@ cal-tt: all
 
 # Outside CI: the calibration read at each strobe, then the held trial codes of
 # its own final code at the same corner, and their comparison (doc/settling.rst)
+# STROBE_AT passes settings to both runs, e.g. STROBE_AT=rext_ohm=116.4e3
 STROBE_CONFIG := bench/cal_strobe.toml
 STROBE_CORNERS := tt ss_cold ff_hot
 STROBE_RUNS := build/records/cal_strobe
+STROBE_AT ?=
+STROBE_SETTINGS := $(foreach setting,$(STROBE_AT),--at $(setting))
 
 cal-strobe: all
 	mkdir -p $(STROBE_RUNS)
 	signoff sim $(STROBE_CONFIG) cal_strobe -j 3 --corner $(shell echo $(STROBE_CORNERS) | tr " " ,) \
-	    --samples 0 --out $(STROBE_RUNS)/search > $(STROBE_RUNS)/search.log 2>&1 \
+	    --samples 0 $(STROBE_SETTINGS) --out $(STROBE_RUNS)/search > $(STROBE_RUNS)/search.log 2>&1 \
 	    || { cat $(STROBE_RUNS)/search.log; exit 1; }
 	@for corner in $(STROBE_CORNERS); do \
-	    code=$$(tclsh bench/cal_strobe.tcl code $(STROBE_RUNS)/search/spec/cal_strobe/$$corner/run.log) || exit 1; \
-	    ( signoff sim $(STROBE_CONFIG) cal_strobe_held --corner $$corner --samples 0 --at final_code=$$code \
+	    code=$$(tclsh bench/cal_strobe.tcl code $(STROBE_RUNS)/search/spec/cal_strobe/$$corner*/run.log) || exit 1; \
+	    ( signoff sim $(STROBE_CONFIG) cal_strobe_held --corner $$corner --samples 0 \
+	        $(STROBE_SETTINGS) --at final_code=$$code \
 	        --out $(STROBE_RUNS)/held_$$corner > $(STROBE_RUNS)/held_$$corner.log 2>&1; \
 	      echo $$? > $(STROBE_RUNS)/held_$$corner.status ) & \
 	done; wait; \
 	status=0; for corner in $(STROBE_CORNERS); do \
 	    echo "strobes at $$corner"; \
 	    [ "$$(cat $(STROBE_RUNS)/held_$$corner.status)" = 0 ] || { cat $(STROBE_RUNS)/held_$$corner.log; status=1; }; \
-	    tclsh bench/cal_strobe.tcl table $(STROBE_RUNS)/search/spec/cal_strobe/$$corner/run.log \
+	    tclsh bench/cal_strobe.tcl table $(STROBE_RUNS)/search/spec/cal_strobe/$$corner*/run.log \
 	        $(STROBE_RUNS)/held_$$corner/spec/cal_strobe_held/*/run.log || status=1; \
 	done; exit $$status
 

@@ -2,9 +2,11 @@ PYRCAL held trial codes of a calibration, replica and comparator off and on
 
 .include held_code.inc
 
-.param final_code=32 t_settle=30u
+.param final_code=32 t_settle=30u rext_ohm=120k cpad=2p
 .csparam final_code_n={final_code}
 .csparam t_settle_s={t_settle}
+.csparam rext_ohm_v={rext_ohm}
+.csparam cpad_v={cpad}
 
 * Every code powers up from zero: VDDA and the output rise from 1 to 11 us.
 vdda_source vdda_src 0 dc {vdd} pwl(0 0 1u 0 11u {vdd})
@@ -13,6 +15,10 @@ vout iout_src 0 dc 1.5 pwl(0 0 1u 0 11u 1.5)
 .control
 set num_threads=1
 save i(vout) v(rext) v(xdut.vcmp) v(xdut.sense) v(xdut.vref)
+
+* the pad as the calibration's own run sets it
+alter rext = $&rext_ohm_v
+alter cpad = $&cpad_v
 
 * Bit k's trial code keeps the final decisions above k, sets k and clears
 * the bits below it.

@@ -288,11 +288,16 @@ proc mos_cell {type spec guard} {
 }
 set gate_n [mos_cell sg13_hv_nmos $nmos_size 1]
 set gate_p [mos_cell sg13_hv_pmos $pmos_size 1]
-set cap_n [mos_cell sg13_hv_nmos $filter_c 1]
-set diode_n [mos_cell sg13_hv_nmos $diode 1]
+set cap_n [mos_cell sg13_hv_nmos $filter_c_n 1]
+set cap_p [mos_cell sg13_hv_nmos $filter_c 1]
+set discharge_n [mos_cell sg13_hv_nmos $diode 1]
 set diode_p [mos_cell sg13_hv_pmos $diode 1]
+set bypass_n [mos_cell sg13_hv_pmos $bypass_switch 1]
+set bypass_cap [mos_cell sg13_hv_nmos $bypass_c 1]
 set filter [magic::gencell_makecell sg13g2::rhigh w [size_of $filter_r w] \
     l [size_of $filter_r l] nx 1 m 1 guard 0 bar 0 vias 0]
+set filter_p [magic::gencell_makecell sg13g2::rhigh w [size_of $filter_r_p w] \
+    l [size_of $filter_r_p l] nx 1 m 1 guard 0 bar 0 vias 0]
 for {set k 0} {$k < 6} {incr k} {
     set comp($k) [magic::gencell_makecell sg13g2::rsil w $rsil_wu \
         l [lindex $comp_l $k] nx 1 m 1 guard 0 bar 0 vias 0]
@@ -311,11 +316,13 @@ proc extent {cell {orient 0}} {
     return $bounds
 }
 
-foreach cell [list $gate_n $gate_p $cap_n $diode_n $diode_p $comp(0) $comp(1) $comp(2) \
-                  $comp(3) $comp(4) $comp(5)] {
+set row_cells [list $gate_n $gate_p $cap_n $cap_p $bypass_cap $bypass_n $discharge_n $diode_p \
+                   $comp(0) $comp(1) $comp(2) $comp(3) $comp(4) $comp(5)]
+foreach cell $row_cells {
     set bounds($cell) [extent $cell]
 }
 set bounds($filter) [extent $filter 90]
+set bounds($filter_p) [extent $filter_p 90]
 
 # source and drain strips of a placed device, left to right
 proc strips {inst nf} {
@@ -371,17 +378,20 @@ proc bus_point {net y} {
 
 set nf_gate_n [expr {int([size_of $nmos_size ng 1])}]
 set nf_gate_p [expr {int([size_of $pmos_size ng 1])}]
-set nf_cap [expr {int([size_of $filter_c ng 1])}]
+set nf_cap(cn) [expr {int([size_of $filter_c_n ng 1])}]
+set nf_cap(cp) [expr {int([size_of $filter_c ng 1])}]
+set nf_cap(cb) [expr {int([size_of $bypass_c ng 1])}]
 set finger_min [expr {min([size_of $nmos_size w] / $nf_gate_n, [size_of $pmos_size w] / $nf_gate_p)}]
 set strap_offset [expr {min(1.0, $finger_min / 4.0)}]
 set device_height 0
-foreach cell [list $gate_n $gate_p $cap_n $diode_n $diode_p $comp(0) $comp(1) $comp(2) \
-                  $comp(3) $comp(4) $comp(5)] {
+foreach cell $row_cells {
     lassign $bounds($cell) x1 y1 x2 y2
     set device_height [expr {max($device_height, $y2 - $y1)}]
 }
 set filter_height [expr {[lindex $bounds($filter) 3] - [lindex $bounds($filter) 1]}]
-set row_height [snap [expr {$device_height + 3.6 + 2 * $filter_height + 2.0 + 2.0}]]
+set filter_p_height [expr {[lindex $bounds($filter_p) 3] - [lindex $bounds($filter_p) 1]}]
+set filter_length [expr {[lindex $bounds($filter) 2] - [lindex $bounds($filter) 0]}]
+set row_height [snap [expr {$device_height + 4.3 + $filter_p_height + 2 * $filter_height + 3.0 + 2.0}]]
 set row_x0 [expr {$bus_x0 + 0.9 * [llength $bus_nets] + 2.0}]
 set space 2.0
 
@@ -392,23 +402,26 @@ set spine_ends [list $upper]
 stack $right $upper 1 5 0.45 0.45
 rect m5 $right [expr {$upper - 0.3}] $spine_x [expr {$upper + 0.3}]
 
-# one row for each section: gates, compensation, filter capacitors and diodes
+# one row for each section: gates, compensation, filter capacitors, the
+# bypass of the NMOS gate filter, the discharge switch and the diode
 for {set k 0} {$k < 6} {incr k} {
     set upper_net [expr {$k == 0 ? "top" : "s$k"}]
     set lower_net s[expr {$k + 1}]
     set row_top [expr {$upper - $k * $row_height}]
-    set y_rp [snap [expr {$row_top - 1.0 - $filter_height / 2.0}]]
-    set y_rn [snap [expr {$y_rp - $filter_height - 1.0}]]
-    set y_line_p [snap [expr {$y_rn - $filter_height / 2.0 - 1.2}]]
+    set y_rp [snap [expr {$row_top - 1.0 - $filter_p_height / 2.0}]]
+    set y_rn [snap [expr {$y_rp - $filter_p_height / 2.0 - 1.0 - $filter_height / 2.0}]]
+    set y_rb [snap [expr {$y_rn - $filter_height - 1.0}]]
+    set y_line_p [snap [expr {$y_rb - $filter_height / 2.0 - 1.2}]]
     set y_line_n [expr {$y_line_p - 0.7}]
-    set y_mid [snap [expr {$y_line_n - 0.8 - $device_height / 2.0}]]
+    set y_line_b [expr {$y_line_n - 0.7}]
+    set y_mid [snap [expr {$y_line_b - 0.8 - $device_height / 2.0}]]
 
     set x $row_x0
     foreach {cell name} [list $gate_n gn$k $gate_p gp$k $comp($k) comp$k $cap_n cn$k \
-                             $cap_n cp$k $diode_n dn$k $diode_p dp$k] {
+                             $cap_p cp$k $bypass_cap cb$k $bypass_n bn$k $discharge_n dn$k $diode_p dp$k] {
         lassign $bounds($cell) x1 y1 x2 y2
         if {$name eq "dn$k"} {
-            set x [expr {max($x, $row_x0 + 1.0 + [lindex $bounds($filter) 2] - [lindex $bounds($filter) 0])}]
+            set x [expr {max($x, $row_x0 + 5.0 + $filter_length)}]
         }
         place $cell $name [expr {$x - $x1}] $y_mid
         set x [expr {$x - $x1 + $x2 + $space}]
@@ -449,24 +462,21 @@ for {set k 0} {$k < 6} {incr k} {
     lassign [gate_strap gp$k $nf_gate_p] xg_p yg
     stack $xg_p $yg 2 3 0.36 0.45
     rect m3 [expr {$xg_p - 0.15}] $yg [expr {$xg_p + 0.15}] $y_line_p
-    foreach inst [list cn$k cp$k] {
-        lassign [strips $inst $nf_cap] list y
+    foreach cap {cn cp cb} {
+        lassign [strips $cap$k $nf_cap($cap)] list y
         foreach xs_strip $list { stack $xs_strip $y 1 2 0.36 0.45 }
         set xv [ring_stub [lindex $list 0] -1 $y 5]
         rect m2 $xv [expr {$y - 0.15}] [lindex $list end] [expr {$y + 0.15}]
+        rect m5 $spine_x [expr {$y - 0.3}] $xv [expr {$y + 0.3}]
+        lappend spine_ends $y
     }
-    rect m5 $spine_x [expr {$y - 0.3}] $xv [expr {$y + 0.3}]
-    lappend spine_ends $y
-    lassign [gate_strap cn$k $nf_cap] xg yg
+    lassign [gate_strap cn$k $nf_cap(cn)] xg yg
     rect m2 [expr {$xg - 0.15}] $yg [expr {$xg + 0.15}] $y_line_n
-    lassign [gate_strap cp$k $nf_cap] xg yg
+    lassign [gate_strap cp$k $nf_cap(cp)] xg yg
     stack $xg $yg 2 3 0.36 0.45
     rect m3 [expr {$xg - 0.15}] $yg [expr {$xg + 0.15}] $y_line_p
-    diode_link dn$k
     diode_link dp$k
-    lassign [gate_strap dn$k 1] xg yg
-    rect m2 [expr {$xg - 0.15}] $yg [expr {$xg + 0.15}] $y_line_n
-    set x_line_n_end [expr {$xg + 0.15}]
+    lassign [gate_strap dn$k 1] xg_dn yg_dn
     lassign [gate_strap dp$k 1] xg yg
     stack $xg $yg 2 3 0.36 0.45
     rect m3 [expr {$xg - 0.15}] $yg [expr {$xg + 0.15}] $y_line_p
@@ -481,10 +491,50 @@ for {set k 0} {$k < 6} {incr k} {
     set x_dn_source [lindex $list 1]
     set y_dn_source $y
 
+    # discharge switch: drain to the gn line on M3, stepped left of the gate
+    # strap; gate to trim over M5, where trim_b's M4 riser is in the way
+    set x_riser [expr {[lindex $list 0] - 0.76}]
+    stack [lindex $list 0] $y 1 2 0.36 0.45
+    rect m2 [expr {$x_riser - 0.18}] [expr {$y - 0.15}] [lindex $list 0] [expr {$y + 0.15}]
+    stack $x_riser $y 2 3 0.36 0.45
+    rect m3 [expr {$x_riser - 0.15}] $y [expr {$x_riser + 0.15}] $y_line_n
+    stack $x_riser $y_line_n 2 3 0.36 0.45
+    set x_line_n_end [expr {$x_riser + 0.18}]
+    set x_dn_gate [expr {$xg_dn - 0.25}]
+    stack $x_dn_gate $yg_dn 2 5 0.36 0.45
+    rect m5 $x_dn_gate [expr {$yg_dn - 0.3}] $x_dp_source [expr {$yg_dn + 0.3}]
+    stack $x_dp_source $yg_dn 4 5 0.36 0.45
+
+    # bypass: both gates up to the by track on M4, the switch drain to the gn
+    # line on M3, source and well to trim_b at dn's source. The switch's gate
+    # via sits right of its pad, clear of the drain's M3 riser.
+    foreach {inst nf shift} [list cb$k $nf_cap(cb) 0 bn$k 1 0.7] {
+        lassign [gate_strap $inst $nf] xg_b yg
+        rect m2 $xg_b [expr {$yg - 0.2}] [expr {$xg_b + $shift + 0.19}] [expr {$yg + 0.2}]
+        set xg_b [expr {$xg_b + $shift}]
+        stack $xg_b $yg 2 4 0.36 0.45
+        rect m4 [expr {$xg_b - 0.2}] $yg [expr {$xg_b + 0.2}] $y_line_b
+    }
+    set x_line_b_end [expr {$xg_b + 0.2}]
+    lassign [strips bn$k 1] list y
+    set y [expr {$y - 0.15}]
+    lassign $list x_drain x_source
+    stack $x_drain $y 1 3 0.36 0.45
+    rect m3 [expr {$x_drain - 0.15}] $y [expr {$x_drain + 0.15}] $y_line_n
+    stack $x_drain $y_line_n 2 3 0.36 0.45
+    set xv [ring_stub $x_source 1 $y 2]
+    rect m2 $x_source [expr {$y - 0.15}] $xv [expr {$y + 0.15}]
+    stack $x_source $y 1 4 0.36 0.45
+    rect m4 $x_source [expr {$y - 0.2}] $x_dn_source [expr {$y + 0.2}]
+    rect m4 [expr {$x_dn_source - 0.2}] [expr {min($y, $y_dn_source)}] \
+        [expr {$x_dn_source + 0.2}] [expr {max($y, $y_dn_source)}]
+
     # filters above the row, gate end on the left
     lassign $bounds($filter) x1 y1 x2 y2
     place $filter rn$k [expr {$row_x0 + 1.0 - $x1}] $y_rn 90
-    place $filter rp$k [expr {$row_x0 + 3.0 - $x1}] $y_rp 90
+    place $filter rb$k [expr {$row_x0 + 5.0 - $x1}] $y_rb 90
+    lassign $bounds($filter_p) x1 y1 x2 y2
+    place $filter_p rp$k [expr {$row_x0 + 3.0 - $x1}] $y_rp 90
     rect m2 [expr {$row_x0 - 0.5}] [expr {$y_line_n - 0.15}] $x_line_n_end [expr {$y_line_n + 0.15}]
     rect m3 [expr {$xg_p - 0.15}] [expr {$y_line_p - 0.15}] [expr {$xg + 0.15}] [expr {$y_line_p + 0.15}]
     foreach {inst source_x source_y net} [list rn$k $x_dn_source $y_dn_source trim_b$k \
@@ -507,7 +557,19 @@ for {set k 0} {$k < 6} {incr k} {
         rect m4 [expr {$source_x - 0.2}] $source_y [expr {$source_x + 0.2}] [expr {$y_f + 0.2}]
         rect m4 [expr {$x_trim - 0.2}] [expr {$y_f - 0.2}] [expr {$source_x + 0.2}] [expr {$y_f + 0.2}]
         label_at $net m4 [expr {$source_x - 0.2}] [expr {$y_f - 0.2}] [expr {$source_x + 0.2}] [expr {$y_f + 0.2}]
+        set y_trim($inst) $y_f
     }
+
+    # bypass resistor: by end down to its track, trim_b end up to rn's strap
+    lassign [pin rb$k R1] x_a y_f
+    lassign [pin rb$k R2] x_b
+    set x_by [expr {min($x_a, $x_b)}]
+    set x_trim [expr {max($x_a, $x_b)}]
+    stack $x_by $y_f 1 4
+    rect m4 [expr {$x_by - 0.2}] [expr {$y_line_b - 0.2}] [expr {$x_by + 0.2}] $y_f
+    rect m4 [expr {$x_by - 0.2}] [expr {$y_line_b - 0.2}] $x_line_b_end [expr {$y_line_b + 0.2}]
+    stack $x_trim $y_f 1 4
+    rect m4 [expr {$x_trim - 0.2}] $y_f [expr {$x_trim + 0.2}] $y_trim(rn$k)
 }
 
 set spine_ends [lsort -real $spine_ends]

@@ -17,8 +17,30 @@ set pmos_size "w=14u l=0.5u ng=2"
 set comp_l {4.64 4.64 4.64 4.64 4.64 3.55}
 
 # gate line filters. A gate held at VDDA couples supply ripple through its
-# oxide into RS, so each line reaches its gate through 250 kohm with 1.2 pF
-# to VSS. The diode across the resistor turns the gate off fast.
+# oxide into RS, so each line reaches its gate through rhigh with a MOS
+# capacitor to VSS. The diode across the PMOS filter turns its gate off fast,
+# and a switch of the same size, on while the bit is set, pulls the NMOS gate
+# fully to trim_b: a gate left to fall its last 0.8 V through the filter
+# coupled into RS through its overlap and moved the sense current by 0.01% at
+# the strobe at ss_cold.
 set filter_r "w=0.5u l=85u"
 set filter_c "w=20u l=15u ng=2"
 set diode "w=1u l=0.6u"
+
+# NMOS gate filter, 250 kohm with 2.6 pF: twice the capacitance of the PMOS
+# side, since the faster V-to-I loop passes most of the ripple that an on
+# NMOS couples into RS at 1 MHz
+set filter_c_n "w=40u l=15u ng=4"
+
+# PMOS gate resistor, about 90 kohm in the same length. The gate of a set
+# bit rises its last volt through this filter, and it couples into the
+# section node through the accumulated channel: with 250 kohm that tail
+# still moved the sense current by 0.03% at the strobe at ss_cold.
+set filter_r_p "w=1.25u l=85u"
+
+# Bypass of the NMOS filter when a bit is cleared: the switch joins the line
+# to the gate until its own gate, fed through a filter_r resistor, has risen
+# (about 50 ns), so the trim gate is fully on long before the strobe and
+# the filter only has the supply ripple to hold off.
+set bypass_switch "w=8u l=0.5u"
+set bypass_c "w=8u l=8u"

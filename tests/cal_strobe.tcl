@@ -31,15 +31,21 @@ proc final_code {log} {
 # replica off. Every other bit differs by the sense voltage alone.
 set cases {
     strobe_known_bit3 {bit_row strobe_known.log strobe_held_known.log 3}
-        {3 40 1.0 1.6 6.0 -0.05 -0.45 -0.5 -0.0999001 -1.0989011}
+        {3 40 0 0 1.0 1.6 6.0 -0.05 -0.45 -0.5 -0.0999001 -1.0989011}
     strobe_known_bit5 {bit_row strobe_known.log strobe_held_known.log 5}
-        {5 32 1.0 1.6 6.0 -0.05 0.05 0.0 0.0 0.0}
+        {5 32 1 1 1.0 1.6 6.0 -0.05 0.05 0.0 0.0 0.0}
+    strobe_known_bit0 {bit_row strobe_known.log strobe_held_known.log 0}
+        {0 33 1 1 1.0 1.6 6.0 -0.05 0.05 0.0 0.0 0.0}
     strobe_known_worst {worst_row [strobe_rows [case_path strobe_known.log] [case_path strobe_held_known.log]]}
-        {3 40 1.0 1.6 6.0 -0.05 -0.45 -0.5 -0.0999001 -1.0989011}
-    strobe_worst_last {worst_row {{5 32 0 0 0 0 0 0 0 0.2} {4 48 0 0 0 0 0 0 0 -0.3}}}
-        {4 48 0 0 0 0 0 0 0 -0.3}
-    strobe_worst_first {worst_row {{5 32 0 0 0 0 0 0 0 -0.3} {4 48 0 0 0 0 0 0 0 0.2}}}
-        {5 32 0 0 0 0 0 0 0 -0.3}
+        {3 40 0 0 1.0 1.6 6.0 -0.05 -0.45 -0.5 -0.0999001 -1.0989011}
+    strobe_worst_last {worst_row {{5 32 1 1 0 0 0 0 0 0 0 0.2} {4 48 0 0 0 0 0 0 0 0 0 -0.3}}}
+        {4 48 0 0 0 0 0 0 0 0 0 -0.3}
+    strobe_worst_first {worst_row {{5 32 1 1 0 0 0 0 0 0 0 -0.3} {4 48 0 0 0 0 0 0 0 0 0 0.2}}}
+        {5 32 1 1 0 0 0 0 0 0 0 -0.3}
+    strobe_held_same {first_difference [strobe_rows [case_path strobe_known.log] [case_path strobe_held_known.log]]}
+        none
+    strobe_held_keeps_bit2 {first_difference [strobe_rows [case_path strobe_known.log] [case_path strobe_held_keeps_bit2.log]]}
+        2
     strobe_logs_swapped {bit_row strobe_held_known.log strobe_known.log 3} error
     strobe_missing_figure {bit_row strobe_missing.log strobe_held_known.log 3} error
     strobe_garbled_figure {bit_row strobe_garbled.log strobe_held_known.log 3} error
