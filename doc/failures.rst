@@ -576,3 +576,39 @@ comparator, supply monitor, ready timer, boost and injection) does not help.
 These were diagnostic runs, not a fix; the margin at ff_hot is not measured
 and the row stays on ``signoff/pending``.
 
+
+The search leaned towards clearing bits
+---------------------------------------
+
+At each strobe the replica current was below what the same code gives once
+held, by up to 0.72% at tt and 1.74% at ss_cold (``make cal-strobe`` on
+commit b567d9e, bandgap core and sense resistor extracted, doc/settling.rst),
+so a decision near a step boundary cleared the bit. At ss_cold the
+calibration ended on code 25 (10.140 uA), where the held code keeps bit 1
+and gives 26. Turning the replica and comparator on moved the held current by
+at most 0.001%, so all of it was settling. The NMOS gate of a cleared bit
+rose through its 250 kohm filter (0.35 us at tt), the V-to-I loop with its
+0.43 MHz crossover followed RS late, and REXT followed the legs late again.
+
+A faster filter alone is not enough. In hand runs of a deck that steps the
+trim pins through the search's codes (tt, sense resistor extracted, not
+committed), a 15 kohm filter resistor brought the worst strobe to 0.10%. In a
+held-code deck like the psrr bench, 50 mV of supply ripple at 1 MHz then
+moved IOUT by 0.78% in place of 0.58%, and by 1.51% with a loop fast enough
+for bit 4. The filter now keeps its
+resistor for the ripple, and the edges go past it. A PMOS switch from trim_b
+charges the NMOS gate while its own gate is still low after a bit is cleared,
+and an NMOS switch on trim holds the gate at trim_b while the bit is set.
+With the old diode in that place the gate fell its last 0.8 V through the
+filter and coupled into RS through its overlap, 0.011% at the strobe at
+ss_cold in the same hand runs. The PMOS gate's resistor went from 250 to
+90 kohm, since the slow rise of a set bit's PMOS gate couples through its
+accumulated channel (0.03% there). The V-to-I amplifier runs 6 uA tails with
+a MIM capacitor across its rppd degeneration, whose zero sits on the sense
+node's pole, and the NMOS filter capacitor was doubled because the faster
+loop passes more of the ripple to IOUT.
+
+On commit 00dba98 the record reads at most 0.041% (ff_hot, bit 4), every held
+decision agrees with the search, and the calibration ends on 33, 26 and 42 at
+tt, ss_cold and ff_hot, the codes of the held-code search in the psrr bench.
+The ripple reads 0.726, 0.585 and 0.715% there (psrr bench, the same commit).

@@ -23,7 +23,7 @@ Xin2 gate vref src2 vss sg13_hv_nmos w=20u l=2u ng=2
 Xdeg src1 src2 vss rppd w=0.5u l=164u
 Xcdeg src1 src2 cap_cmim w=30u l=30u
 
-* load: the mirror pole stays near 40 MHz, and the output device keeps
+* load: the mirror pole stays near 35 MHz, and the output device keeps
 * saturation with 6 uA and 0.8 V across it
 Xload load load vdda vdda sg13_hv_pmos w=6u l=3u
 Xout gate load vdda vdda sg13_hv_pmos w=6u l=3u
