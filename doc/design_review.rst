@@ -212,3 +212,55 @@ today. "Not yet" names the part of the work that will cover it.
      - 45 kohm (rppd 0.5 x 90 um): 0.014 % there, and 66.4 deg at ss_cold.
      - rows ``startup_crossed`` (CI, every crossing corner and ramp) and
        ``bandgap_loop`` (CI); the bgloop crossings of ``make crossings``
+   * - 19
+     - The loop deck's operating point took the power-up's pwl supply at its
+       0 V start, so every fallback solved an unpowered circuit and ff_hot
+       read as a dead core. On a plain DC supply Newton iteration still
+       cycled at ff_hot, in the kit's VBIC npn at 85 C and about 40 nA a
+       device, from ngspice's default junction guess.
+     - voids a row
+     - The operating point and AC run see a plain DC supply and are
+       accepted only from Newton iteration, with VREF within 1 mV of the
+       power-up's last point and the start-up detector high
+       (bench/op_check.tcl). Where a Newton trial from the default start
+       fails, every npn starts off (bench/bipolar_off.tcl).
+     - ``bandgap_loop`` row at every corner (CI); ff_hot_3v0 and
+       ff_wcs_hot with ``signoff sim records/pyrcal_records.toml bgloop``
+       (74.6 and 82.1 deg, commit 1e4efea)
+   * - 20
+     - The model was compared with the held-code trim search to whose runs
+       it was fitted, so model_agreement read 0 % by construction, while the
+       full calibration at ss_cold ended one code lower (10.140 against
+       10.033 uA, 1.058 %).
+     - the figure is wrong
+     - The model bench runs the full calibration (cal deck, logic in
+       d_cosim, comparator and strobes) at its corner and compares with it.
+       The block figures come from a held-code run at that code; none comes
+       from the calibration's own current.
+     - ``model_agreement`` row (CI)
+   * - 21
+     - The search decided on a replica current that had not settled: up to
+       -0.72 % (tt) and -1.74 % (ss_cold, bit 4) off the held state of the
+       same code, after each cleared bit (trim gate through its 250 kohm
+       filter, V-to-I loop crossing at 0.43 MHz, REXT's pad). Decisions
+       leaned to clearing bits, and ss_cold ended at code 25, 10.140 uA.
+     - costs accuracy
+     - V-to-I tails of 6 uA with a zero on the sense node's pole (crossover
+       1.2 to 1.6 MHz), NMOS trim gates turned on through a bypass switch,
+       PMOS gate filter of 90 kohm. Worst strobe error 0.041 %; the
+       calibration ends on the held-code search's code at tt, ss_cold,
+       ff_hot and with REXT at -3 and +3 % (doc/settling.rst).
+     - ``make cal-strobe`` record (commit 00dba98); ``function``,
+       ``accuracy`` and ``model_agreement`` rows (CI)
+   * - 22
+     - The whole check used 331.7 core-minutes (clean-clone run of commit
+       0d6a30d), so on a 2-core machine it passes CI's 120-minute limit.
+       The tempco run alone took about 25 minutes of wall time.
+     - blocks every landing on a small machine
+     - tempco and psrr from Newton operating points after one power-up,
+       the 1 ms start-up with small steps only around the supply-good trip,
+       the cal run ended 1 us after DONE, the model bench without its six
+       power-up search, and the replica fault on a 30 s ratio bench in
+       place of the model bench.
+     - the CPU line of ``.ci/run`` and README's table of each bench's
+       core-minutes
