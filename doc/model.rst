@@ -81,11 +81,12 @@ Agreement
 ---------
 
 The model bench was run with ``signoff sim signoff/pyrcal.toml model
---corner C --samples 0`` on the working tree of commit cceafd6, with the
-bandgap core and the sense resistor extracted and the other blocks from
-their schematics.
+--corner C --samples 0``, with the bandgap core and the sense resistor
+extracted and the other blocks from their schematics. The first table is
+from the working tree of commit cceafd6, before the search settled at its
+strobes, the second from commit 5a98806, after it (doc/settling.rst).
 
-.. list-table::
+.. list-table:: Before the settling change (commit cceafd6)
    :header-rows: 1
 
    * - corner
@@ -113,19 +114,45 @@ their schematics.
      - 9.9682
      - 0.0010
 
-At ss_cold the model misses model_agreement by one trim step. The
-transistors drop bit 1 at code 26, where the model keeps it. By the model's
-figures the settled replica voltage at code 26 lies 5.35 mV above VCMP, but
-on transistors the search decides before the V-to-I loop has settled. A
-hand run of the model bench's calibration deck at ss_cold with more nodes
-saved (same commit) read V(REXT) 5.25 mV below VCMP at that strobe, with
-V(SENSE) at 1.2011 V against the 1.2055 V of the held-code run. At the
-strobe of code 25 V(REXT) was 7.9 mV above VCMP against 18.2 mV settled,
-and at code 16 it was still rising by about 65 mV in the last 0.5 us. The
-model lets the sense current follow a code at once and only the replica
-node settle, so it decides on the settled voltage. At tt and ff_hot both
-searches end on the same code. The miss at ss_cold stands until the search
-on transistors settles there.
+.. list-table:: After the settling change (commit 5a98806)
+   :header-rows: 1
+
+   * - corner
+     - code_tr
+     - i_tr_ua
+     - code_model
+     - i_model_ua
+     - err_pct
+   * - tt
+     - 33
+     - 10.045
+     - 33
+     - 10.045
+     - 0.001
+   * - ss_cold
+     - 26
+     - 10.030
+     - 26
+     - 10.030
+     - 0.001
+   * - ff_hot
+     - 42
+     - 9.9687
+     - 42
+     - 9.9686
+     - 0.001
+
+Before the change the model missed model_agreement at ss_cold by one trim
+step. The transistors dropped bit 1 at code 26, where the model kept it. By
+the model's figures the settled replica voltage at code 26 lies 5.35 mV
+above VCMP, but on transistors the search decided before the V-to-I loop
+had settled. A hand run of the model bench's calibration deck at ss_cold
+with more nodes saved read V(REXT) 5.25 mV below VCMP at that strobe, with
+V(SENSE) at 1.2011 V against the 1.2055 V of the held-code run. The model
+lets the sense current follow a code at once and only the replica node
+settle, so it decides on the settled voltage. Once the replica current
+settled within 0.05 % at every strobe, the transistors end on the model's
+code at all three corners.
 
 The bench takes 333 s of one core at tt (``/usr/bin/time``, about 222 s of
 it the calibration, 61 s the held-code run, 23 s each the bandgap runs and
