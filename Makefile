@@ -38,6 +38,7 @@ lint: $(RTL)
 test: all
 	tclsh tests/run.tcl
 	tclsh tests/nodesets.tcl
+	tclsh tests/held_op.tcl
 	tclsh tests/logic.tcl
 	tclsh tests/model.tcl
 	tclsh tests/plots.tcl

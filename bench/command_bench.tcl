@@ -22,8 +22,8 @@ proc write_file {path text} {
 }
 
 # Runs ngspice on a deck in the current folder and returns its output. A failed
-# run, or any error line in its output, ends the bench.
-proc ngspice {deck} {
+# run, or any error line in its output, raises an error.
+proc run_ngspice {deck} {
     set log [file rootname $deck].log
     set status [catch {exec ngspice -b $deck > $log 2>@1} message]
     set handle [open $log]
@@ -31,7 +31,15 @@ proc ngspice {deck} {
     close $handle
     set errors [regexp -all -inline -line {^.*(?:Error|error:|Timestep too small|aborted).*$} $output]
     if {$status || [llength $errors]} {
-        fail "[file tail $deck]: [expr {[llength $errors] ? [lindex $errors 0] : $message}]"
+        error "[file tail $deck]: [expr {[llength $errors] ? [lindex $errors 0] : $message}]"
+    }
+    return $output
+}
+
+# the same, and a failure ends the bench
+proc ngspice {deck} {
+    if {[catch {run_ngspice $deck} output]} {
+        fail $output
     }
     return $output
 }

@@ -52,8 +52,13 @@ proc figure_series {figures pattern count path} {
     return $values
 }
 
+# A deck's run writes run.log, and a command bench's run command.log.
 proc run_log {run bench corner} {
-    return [file join $run spec $bench $corner run.log]
+    set folder [file join $run spec $bench $corner]
+    if {[file exists [file join $folder command.log]] && ![file exists [file join $folder run.log]]} {
+        return [file join $folder command.log]
+    }
+    return [file join $folder run.log]
 }
 
 # curve name, x list and y list of every datasheet curve that a bench's log holds

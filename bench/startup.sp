@@ -35,6 +35,19 @@ xdut vdda vddd 0 iout rext trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5
 .csparam ramp_end = {1u + ramp_us*1u}
 .csparam vddd_v = {vddd}
 
+* Step marker for the slow ramps. ngspice keeps one largest step for a whole
+* run, and the supply-good trip needs small ones: at 50 and 100 ns the 1 ms
+* ramp stopped there with "timestep too small" at a bandgap npn (ff_cold,
+* doc/failures.rst, and tt). While VDDA is between 2.7 and 3.05 V this 2 MHz
+* sine current into a capacitor of its own holds the step near 18 ns through
+* the truncation error control, and the rest of the ramp runs at up to 100 ns.
+* It is a current so that the window's edges do not step a node voltage, which
+* stopped the run. The marker senses VDDA and loads nothing.
+.if (ramp_us >= 100)
+bstep_marker 0 step_marker i = (v(vdda) > 2.7) * (v(vdda) < 3.05) * 100u * sin(2 * pi * 2e6 * time)
+cstep_marker step_marker 0 100p
+rstep_marker step_marker 0 1meg
+.endif
 
 .nodeset v(xdut.vref)=1.2 v(xdut.vcmp)=1.194 v(xdut.base)=1.037 v(xdut.sense)=1.2
 + v(xdut.c1)={vdd-1.3} v(xdut.c2)={vdd-1.3} v(xdut.ptat)={vdd-1.03} v(xdut.nbias0)={vdd-1.03}
@@ -54,12 +67,14 @@ set num_threads=1
 * and VREF and IOUT are averaged over its last 5 us.
 let tdead = ramp_end + 4u
 let tstop = ramp_end + 34u
-* largest step at most 20 ns: with 50 ns the 1 ms ramp at ff, -40 C, 3.0 V
-* stopped with "timestep too small" at a bandgap npn as the supply-good
-* comparator tripped (doc/failures.rst)
+* largest step a 200th of the ramp, at most 20 ns, and 100 ns on the slow
+* ramps with their step marker
 let tmax = (ramp_end - 1u) / 200
 if tmax > 20n
   let tmax = 20n
+end
+if ramp_end > 101u
+  let tmax = 100n
 end
 save v(vdda) v(vddd) v(iout) i(vout) v(ready_out) v(xdut.vref) v(xdut.base) v(xdut.ready)
 + v(xdut.c1) v(xdut.c2) v(xdut.ptat) v(xdut.nbias0) v(xdut.xstartup.det) v(xdut.xstartup.injs)

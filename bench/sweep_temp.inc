@@ -1,11 +1,6 @@
 * IOUT at 11 temperatures, -40 C to 85 C in 12.5 K steps. Each point is a
 * power-up transient from zero (uic) up to t_settle, read as the mean of i(vout)
 * from t_from on; the caller sets t_step, t_settle, t_max and t_from.
-* The box method needs the extremes of IOUT. The two ends are points, and an
-* inner peak lies at most 6.25 K from one. On a curve of curvature c that point
-* reads at most c * (6.25 K)^2 below the peak: with the 5 K sweep at tt of
-* commit c52ed6d (c about 5.3e-6 uA/K^2, peak near 35 C) 0.2 nA, or
-* 0.17 ppm/K of the drift.
 * The results are i_ua over t_c in the plot named by sweep_plot, which is left
 * as the current plot.
 let i_ua = vector(11)

@@ -24,6 +24,10 @@ set cases {
     plots_tempco {curve_points tempco plots_tempco.log}
         {tempco 11 -40 10.0125 -2.5 10.0428 85 10.0263}
     plots_tempco_missing {curve_points tempco plots_tempco_missing.log} error
+    plots_tempco_command {curve_points tempco plots_command/spec/tempco/tt/command.log}
+        {tempco 11 -40 10.01682 -2.5 10.03874 85 10.03556}
+    plots_log_of_command {file tail [run_log [file join $cases_folder plots_command] tempco tt]} command.log
+    plots_log_of_deck {file tail [run_log [file join $cases_folder plots_samples] tempco tt]} run.log
     plots_tempco_twice {curve_points tempco plots_tempco_twice.log} error
     plots_tempco_garbled {curve_points tempco plots_tempco_garbled.log} error
     plots_tempco_stopped {curve_points tempco plots_tempco_stopped.log} error
