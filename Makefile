@@ -41,6 +41,7 @@ test: all
 	tclsh tests/bipolar_off.tcl
 	tclsh tests/op_check.tcl
 	tclsh tests/run_times.tcl
+	tclsh tests/held_op.tcl
 	tclsh tests/logic.tcl
 	tclsh tests/model.tcl
 	tclsh tests/plots.tcl
