@@ -28,7 +28,9 @@ proc raw_bipolar_instances {path} {
     set listed 0
     set instances {}
     foreach entry [lrange $header [expr {$start + 1}] end] {
-        if {[llength $entry] != 3} {
+        # index, name, type, and any attributes as key=value (dims=1)
+        if {[llength $entry] < 3 || [llength [lsearch -all -inline -not -regexp \
+                [lrange $entry 3 end] {^[a-z]+=\S+$}]]} {
             error "$path: unreadable variable line '$entry'"
         }
         incr listed

@@ -11,6 +11,7 @@
 set held_bench [file dirname [file normalize [info script]]]
 source [file join $held_bench command_bench.tcl]
 source [file join $held_bench raw_nodesets.tcl]
+source [file join $held_bench bipolar_off.tcl]
 
 # nodes that the operating point at the power-up's own code must reproduce
 set held_nodes {xdut.vref xdut.vcmp xdut.base xdut.c1 xdut.c2 xdut.ptat xdut.sense xdut.gate rext}
@@ -60,6 +61,26 @@ proc held_power_up {} {
 # plain DC, since a ramped source would be solved at its 0 V start. vref_ref
 # is the power-up's VREF for check_conducting.inc.
 proc held_op_deck {name title nodesets vref_ref sources control} {
+    # The kit's VBIC npn at 85 C and a few tens of nA cycles in Newton
+    # iteration from ngspice's own junction guess (doc/failures.rst, the
+    # bandgap loop at ff_hot). A point that fails is solved again with every
+    # npn of the power-up started off; off is no cure everywhere, so the
+    # default start goes first.
+    if {![catch {held_op_try $name $title $nodesets $vref_ref $sources $control {}} output]} {
+        return $output
+    }
+    set default_start $output
+    if {[catch {raw_bipolar_instances powerup.raw} bipolars]} {
+        error "$default_start; no npn list for an off start: $bipolars"
+    }
+    if {[catch {held_op_try $name $title $nodesets $vref_ref $sources $control \
+            [list [off_lines $bipolars]]} output]} {
+        error "$default_start; with every npn off: $output"
+    }
+    return $output
+}
+
+proc held_op_try {name title nodesets vref_ref sources control start} {
     global held_bench
     set output [held_deck $name $title [concat \
         [list ".include \"$held_bench/held_circuit.inc\"" "vddd_source vddd 0 dc {vddd}"] \
@@ -73,6 +94,7 @@ proc held_op_deck {name title nodesets vref_ref sources control} {
             "* transient fallback, which cannot be switched off, kept to 2 ns" \
             "optran 1 0 0 1n 2n 0" \
             "let vref_ref = $vref_ref"] \
+        $start \
         $control \
         [list ".endc"]]]
     refuse_transient_op $output

@@ -11,6 +11,7 @@ set misses [read_misses $here]
 set cases {
     raw_bipolar_two {alter @q.xb.xq1.qnpn[off]=1
 alter @q.xb.xq2.qnpn[off]=1}
+    raw_bipolar_attribute {alter @q.xb.xq1.qnpn[off]=1}
     raw_bipolar_none error
     raw_bipolar_wrong_count error
     raw_bipolar_no_values error
