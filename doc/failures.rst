@@ -488,7 +488,7 @@ did. The held-code benches now use a 5 ns largest step; with it the tempco
 and psrr benches ran through at the three corners (``signoff sim
 signoff/pyrcal.toml tempco psrr`` on the working tree). The cost is a tempco
 run of about 15 minutes; its sweep was cut from 27 to 11 temperatures, which
-the box method allows (bench/sweep_temp.inc gives the bound), and the trim
+the box method allows (bench/tempco.tcl gives the bound), and the trim
 search of each power-up bench now also fails a stopped trial. The small
 step does not cure the hazard: in the clean-clone CI run of commit 32e37da one
 calibration (tt sample 10, 4 ns largest step) stopped the same way at 2.3 us,

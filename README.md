@@ -172,6 +172,94 @@ holds the inputs unknown during reset and fails on any unknown output. The
 bench `logic` (bench/logic.tcl) runs both in Icarus and prints the failures
 and the unknowns.
 
+## Held-code and start-up benches
+
+The benches tempco and psrr hold a trim code on the logic pins, which
+bench/held_circuit.inc ties off. ngspice finds no DC operating point of the
+whole circuit from zero, so each bench powers up once at the reset code (25 us,
+5 ns largest step) and takes the node voltages of its last point as nodesets.
+Every trial code of the search is then a DC operating point from those
+nodesets, with the trim level shifters set to the trial's bits, and the
+replica is switched off in a 6 us transient at the code found. tempco solves
+its 11 temperatures outwards from the corner's own, each from the operating
+point of its neighbour, and psrr runs its ripple transient from the settled
+state. bench/tempco.tcl and bench/psrr.tcl share the procedures of
+bench/held_op.tcl.
+
+An operating point counts only if Newton iteration converged from its
+nodesets. Gmin and source stepping are off, and ngspice's transient fallback
+fails the point. Its VREF must be within 2% of the power-up's, and the
+operating point at the reset code must reproduce the power-up's last point
+within 1 mV on the core's nodes. At ff_hot Newton iteration does not converge,
+from the power-up's last point or from earlier points of it, and we have not
+found why. There the benches print a note and run their power-up decks
+(bench/tempco_powerups.inc, bench/psrr_powerups.inc), in which every trial
+and temperature powers the circuit up from zero as before.
+
+The old figures below come from `signoff sim` of commit 0d6a30d and the new
+ones from `signoff sim` of the working tree of commit 5c19cc3, with the
+bandgap core and the sense resistor extracted, as in CI. CPU time is the
+user time of the whole `signoff sim`, with the machine shared.
+
+| tempco | code | tc_ppm | IOUT at -40 / 35 / 85 C | CPU |
+|---|---|---|---|---|
+| tt, old | 33 | 23.68 | 10.01681 / 10.04652 / 10.03564 uA | 723 s |
+| tt, new | 33 | 23.51 | 10.01682 / 10.04632 / 10.03556 uA | 115 s |
+| ss_cold, old | 26 | 30.05 | 10.03211 / 10.06899 / 10.06391 uA | 776 s |
+| ss_cold, new | 26 | 30.09 | 10.03189 / 10.06896 / 10.06385 uA | 121 s |
+| ff_hot, old | 42 | 26.48 | 9.94349 / 9.97643 / 9.96777 uA | 792 s |
+| ff_hot, new (power-up deck) | 42 | 26.48 | the same | 802 s |
+
+The old power-ups read IOUT from 23 to 25 us. At ss_cold their points from -40
+to -2.5 C are 0.1 to 0.5 nA higher because the loops were still settling: at
+-15 C a power-up of the same deck read 10.05079 uA from 23 to 25 us and
+10.05026 uA from 33 to 60 us, against 10.05027 uA as an operating point. At
+tt the old point at 35 C is 0.20 nA higher, and there a power-up to 60 us read
+10.0465 uA all the way from 23 us. At 60 us VREF sat 27 uV and the collectors
+72 uV from the operating point, while nodes that only leakage charges were
+still far from it: the disabled comparator's tail at 0.23 V against 0.02 V,
+and the gate of the start-up's injection mirror at 2.999 V against 3.031 V,
+still rising. We have not traced which of them holds VREF off. The
+differences move the box figure by less than 0.2 ppm/K. These power-ups were
+hand runs of the held-code deck at the code found, with the corner files of
+the new runs. With two mismatch samples at tt the new bench read 25.34 and
+33.40 ppm/K at code 33, where `make tempco-mismatch` on commit d34b321 read
+25.5 and 33.4 ppm/K (doc/crossings.rst).
+
+| psrr | code | ripple_pct | CPU |
+|---|---|---|---|
+| tt, old | 33 | 0.57759 % | 317 s |
+| tt, new | 33 | 0.57758 % | 99 s |
+| ss_cold, new | 26 | 0.47931 % | 88 s |
+| ff_hot, new (power-up deck) | 42 | 0.70556 % | 390 s |
+
+The startup bench's 1 ms ramp took every step at its 20 ns limit, 51700 of
+them, since ngspice keeps one largest step for a whole run and the
+supply-good trip needs small ones. At 100 ns everywhere the run at tt stopped
+there with "timestep too small" at a bandgap npn, as the ff_cold run had at
+50 ns. On ramps of 100 us or more the bench now adds a step marker, a 2 MHz
+sine current into a capacitor of its own while VDDA is between 2.7 and
+3.05 V, which holds the step near 17 ns there through the truncation-error
+control, and the rest of the ramp runs at up to 100 ns. The marker senses
+VDDA and loads nothing, and the 1 and 10 us ramps run the same deck as
+before. At tt the 1 ms run took 15700 steps, and the rows' figures were those
+of the old run but for VDDA at ready, 2.9152 V against 2.9153 V. All seven
+corners of the two configurations ran through on the 1 ms ramp:
+
+| 1 ms ramp, new | VREF error at the deadline | injection left | largest npn voltage | VDDA at ready | CPU |
+|---|---|---|---|---|---|
+| tt | 0.00008 % | 0.044 nA | 0.767 V | 2.9152 V | 129 s (369 s old) |
+| ss_cold | 0.00008 % | 0.022 nA | 0.852 V | 2.9267 V | 152 s (359 s old) |
+| ff_hot | 0 % | 0.022 nA | 0.702 V | 2.8992 V | 121 s |
+| ss_cold_bcs | 0 % | 0.022 nA | 0.862 V | 2.9316 V | 134 s |
+| ss_cold_bcs_3v3 | 0 % | 0.022 nA | 0.875 V | 2.9336 V | 116 s |
+| ff_cold | 0 % | 0.022 nA | 0.855 V | 2.8976 V | 127 s (299 s old) |
+| ss_hot_bcs | 0.00008 % | 0.022 nA | 0.683 V | 2.9531 V | 131 s |
+
+The old runs at ss_cold and ff_cold printed the same figures, but for VDDA at
+ready at ss_cold, 2.9266 V. VDDA at ready agrees within 1 mV with the CI runs
+that the results above and doc/crossings.rst record at the other corners.
+
 ## Calibration logic layout
 
 We take rtl/pyrcal_cal.sv through the stock OpenROAD-flow-scripts flow for
@@ -298,7 +386,10 @@ so nearly all of the fault time is the model bench. The run is some 27
 minutes above its 30 minute aim. The clean-clone run of commit d45df90,
 which added the docs and curves to 3622e42, printed the same figures in
 54 min 57 s. Before the model, the logic bench, the flow and the faults were
-added, the clean-clone run of commit dc8b54a took 32 min 58 s.
+added, the clean-clone run of commit dc8b54a took 32 min 58 s. Since commit
+5c19cc3 tempco and psrr solve operating points and the slow start-up ramp
+takes larger steps away from the supply-good trip (Held-code and start-up
+benches, above), which no CI run has timed yet.
 
 Other make targets: `make flow` takes the calibration logic through
 OpenROAD into build/flow, `make logic` runs the logic bench into build/logic,
