@@ -161,8 +161,8 @@ today. "Not yet" names the part of the work that will cover it.
        core with the 30 kohm Miller zero resistor kept 53.8 deg at tt and
        41.2 at ss_cold. The resistor is now 45 kohm (row 18): 74.4 deg at tt
        and 66.4 at ss_cold (clean-clone CI run of commit 7d9275b).
-     - ``bandgap_loop`` row on the extracted core (CI); ff_hot not measured,
-       on ``signoff/pending`` (row 16)
+     - ``bandgap_loop`` row on the extracted core (CI), at ff_hot since the
+       operating point of row 19
    * - 15
      - CI took 25 min 21 s before the extracted core, the crossing
        configuration and the layout checks were added.
@@ -190,8 +190,8 @@ today. "Not yet" names the part of the work that will cover it.
        the operating point must converge by Newton, and the run fails if it
        needs the transient fallback. Its raw-file reader has known-answer
        cases (tests/nodesets.tcl).
-     - ``bandgap_loop`` row (CI); at ff_hot no operating point converges,
-       on ``signoff/pending``
+     - ``bandgap_loop`` row (CI); ff_hot, where no operating point
+       converged, is measured since row 19
    * - 17
      - Power-ups with 50 ns steps stopped now and then with "timestep too
        small" at an npn at low supply or at the supply-good trip, and the
