@@ -23,14 +23,7 @@ alter @q.xb.xq2.qnpn[off]=1}
 set failed 0
 dict for {name expected} $cases {
     set path [file join $here cases $name.txt]
-    if {[catch {off_lines [raw_bipolar_instances $path]} result]} {
-        set seen "error: $result"
-        set pass [expr {$expected eq "error"}]
-    } else {
-        set seen [string map {"\n" "; "} $result]
-        set pass [expr {$result eq $expected}]
-    }
-    incr failed [report_case $name $pass $seen $misses [string map {"\n" "; "} $expected]]
+    incr failed [known_answer $name $expected {off_lines [raw_bipolar_instances $path]} $misses]
 }
 # trial output, then the start expected or "error"
 set starts {

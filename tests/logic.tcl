@@ -28,14 +28,7 @@ set count 0
 foreach {name reader expected} $cases {
     incr count
     set path [file join $here cases $name.txt]
-    if {[catch {$reader [read_log $path]} result]} {
-        set seen "error: $result"
-        set pass [expr {$expected eq "error"}]
-    } else {
-        set seen $result
-        set pass [expr {$result eq $expected}]
-    }
-    incr failed [report_case $name $pass $seen $misses $expected]
+    incr failed [known_answer $name $expected {$reader [read_log $path]} $misses]
 }
 puts "$count cases, $failed failed"
 exit [expr {$failed > 0}]

@@ -23,14 +23,7 @@ set cases {
 set failed 0
 dict for {name expected} $cases {
     set path [file join $here cases $name.txt]
-    if {[catch {nodeset_lines [raw_last_voltages $path]} result]} {
-        set seen "error: $result"
-        set pass [expr {$expected eq "error"}]
-    } else {
-        set seen [string map {"\n" "; "} $result]
-        set pass [expr {$result eq $expected}]
-    }
-    incr failed [report_case $name $pass $seen $misses [string map {"\n" "; "} $expected]]
+    incr failed [known_answer $name $expected {nodeset_lines [raw_last_voltages $path]} $misses]
 }
 puts "[dict size $cases] cases, $failed failed"
 exit [expr {$failed > 0}]

@@ -29,20 +29,12 @@ set cases {
 set failed 0
 dict for {name expected} $cases {
     set path [file join $here cases $name.txt]
-    set status [catch {
+    incr failed [known_answer $name $expected {
         set handle [open $path]
         set output [read $handle]
         close $handle
         operating_point_check $output $vref_powerup
-    } result]
-    if {$status} {
-        set seen "error: $result"
-        set pass [expr {$expected eq "error"}]
-    } else {
-        set seen $result
-        set pass [expr {$result eq $expected}]
-    }
-    incr failed [report_case $name $pass $seen $misses $expected]
+    } $misses]
 }
 puts "[dict size $cases] cases, $failed failed"
 exit [expr {$failed > 0}]

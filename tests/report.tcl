@@ -29,3 +29,17 @@ proc report_case {name pass seen misses {expected ""}} {
     }
     return 0
 }
+
+# Runs one known-answer case: the script, in the caller's scope, against the
+# expected result, or against an error where expected is "error". Returns 1
+# when the case counts as a failure.
+proc known_answer {name expected script misses} {
+    if {[catch {uplevel 1 $script} result]} {
+        set seen "error: $result"
+        set pass [expr {$expected eq "error"}]
+    } else {
+        set seen [string map {"\n" "; "} $result]
+        set pass [expr {$result eq $expected}]
+    }
+    return [report_case $name $pass $seen $misses [string map {"\n" "; "} $expected]]
+}
