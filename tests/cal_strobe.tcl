@@ -57,23 +57,6 @@ set cases {
     strobe_final_code_fraction {final_code strobe_code_fraction.log} error
 }
 
-# numbers agree to 6 digits, words exactly
-proc agrees {result expected} {
-    if {[llength $result] != [llength $expected]} {
-        return 0
-    }
-    foreach seen $result wanted $expected {
-        if {[string is double -strict $seen] && [string is double -strict $wanted]} {
-            if {abs($seen - $wanted) > 1e-6 * max(1.0, abs($wanted))} {
-                return 0
-            }
-        } elseif {$seen ne $wanted} {
-            return 0
-        }
-    }
-    return 1
-}
-
 set failed 0
 foreach {name call expected} $cases {
     set status [catch {uplevel #0 $call} result]

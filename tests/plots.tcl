@@ -58,23 +58,6 @@ set cases {
     plots_samples_more {samples_report [file join $cases_folder plots_samples] tempco tt tc_ppm 2} error
 }
 
-# numbers agree to 6 digits, words exactly
-proc agrees {result expected} {
-    if {[llength $result] != [llength $expected]} {
-        return 0
-    }
-    foreach seen $result wanted $expected {
-        if {[string is double -strict $seen] && [string is double -strict $wanted]} {
-            if {abs($seen - $wanted) > 1e-6 * max(1.0, abs($wanted))} {
-                return 0
-            }
-        } elseif {$seen ne $wanted} {
-            return 0
-        }
-    }
-    return 1
-}
-
 # the last line of a samples report and its number of voided samples
 proc run_call {call} {
     set result [uplevel #0 $call]

@@ -43,3 +43,20 @@ proc known_answer {name expected script misses} {
     }
     return [report_case $name $pass $seen $misses [string map {"\n" "; "} $expected]]
 }
+
+# numbers agree to 6 digits, words exactly
+proc agrees {result expected} {
+    if {[llength $result] != [llength $expected]} {
+        return 0
+    }
+    foreach seen $result wanted $expected {
+        if {[string is double -strict $seen] && [string is double -strict $wanted]} {
+            if {abs($seen - $wanted) > 1e-6 * max(1.0, abs($wanted))} {
+                return 0
+            }
+        } elseif {$seen ne $wanted} {
+            return 0
+        }
+    }
+    return 1
+}
