@@ -111,7 +111,7 @@ then held until the next reset, and the host may stop CLK.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of commit 3622e42. The
+Every figure below comes from the clean-clone CI run of commit 14746c8. The
 corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors,
 capacitors and npn at their worst case) and ff_hot (ff, 3.6 V, 85 C, best
 case), with VDDD at 1.2, 1.08 and 1.32 V. "Extracted" means that the bandgap
@@ -131,47 +131,47 @@ the real-number model (doc/model.rst).
      - source
    * - function_typ
      - 9.6 to 10.4 uA
-     - 10.046 uA, code 33
+     - 10.045 uA, code 33
      - tt
      - extracted
    * - function
      - 9.6 to 10.4 uA
-     - 9.968 to 10.140 uA
-     - every corner (ss_cold worst)
+     - 9.969 to 10.045 uA (10.030 uA at ss_cold)
+     - every corner
      - extracted
    * - accuracy
      - 9.6 to 10.4 uA
-     - 9.862 to 10.221 uA
+     - 9.782 to 10.180 uA; means 9.995 (tt), 10.055 (ss_cold), 9.948 uA (ff_hot)
      - 30 mismatch samples, 10 at each corner
      - extracted
    * - precal_spread
      - reported
-     - 9.246 to 11.040 uA
+     - 9.248 to 11.101 uA
      - the same 30 samples, at the reset code
      - extracted
    * - tempco
      - at most 120 ppm/K
-     - 30.0 ppm/K (23.7 tt, 26.5 ff_hot)
+     - 29.9 ppm/K (23.6 tt, 27.2 ff_hot)
      - ss_cold
      - extracted
    * - tempco_stretch
      - at most 50 ppm/K
-     - 30.0 ppm/K; not every part, see below
+     - 29.9 ppm/K; not every part, see below
      - ss_cold
      - extracted
    * - ripple
      - at most 1%
-     - 0.706% (0.578 tt, 0.479 ss_cold)
-     - ff_hot
+     - 0.726% (0.585 ss_cold, 0.715 ff_hot)
+     - tt
      - extracted
    * - line_regulation
      - at most 0.5 %/V
-     - 0.129 %/V
+     - 0.133 %/V
      - ff_hot
      - extracted
    * - compliance
      - at most 0.5%
-     - 0.0069%
+     - 0.0068%
      - ff_hot
      - extracted
    * - settling
@@ -181,37 +181,37 @@ the real-number model (doc/model.rst).
      - extracted
    * - power
      - at most 400 uW
-     - 201.5 uW without the logic, about 282 uW with its 81 uW
+     - 228.2 uW without the logic, about 309 uW with its 81 uW
      - tt
      - extracted; logic from the flow
    * - model_agreement
      - at most 1%
-     - 0%, the same code at every corner
+     - 0.001%, against the full calibration on transistors, the same code at every corner
      - every corner
      - model against extracted
    * - model_current (project)
      - 9.6 to 10.4 uA
-     - 9.968 to 10.046 uA
+     - 9.969 to 10.045 uA
      - ff_hot, tt
      - model
    * - bandgap_loop
      - at least 45 deg
-     - 66.4 deg (74.4 tt); not measured at ff_hot
+     - 66.4 deg (74.4 tt, 76.0 ff_hot)
      - ss_cold
      - extracted
    * - vi_loop
      - at least 45 deg
-     - 59.1 deg (62.7 tt, 65.0 ss_cold)
+     - 57.5 deg (59.1 tt, 59.6 ss_cold)
      - ff_hot
      - extracted
    * - startup
      - at most 1%
-     - 0.092%
+     - 0.093%
      - ss_cold, 1 us ramp
      - extracted
    * - startup_release
      - at most 100 nA
-     - 1.85 nA
+     - 1.87 nA
      - ss_cold, 1 us ramp
      - extracted
    * - npn_junctions
@@ -265,11 +265,10 @@ the real-number model (doc/model.rst).
      - every corner at VDDA 3.0, 3.3, 3.6 V
      - extracted
 
-At ff_hot no DC operating point converges for the bandgap loop's AC run, so
-its margin there is not measured (doc/failures.rst). The start-up there
-settles within the same 1% as at the other corners. Outside CI the crossing
-corners of ``make crossings`` read 62.8 to 79.5 deg where a point converged
-(doc/crossings.rst).
+The bandgap loop's operating point at ff_hot is found with every npn started
+off, because the kit's npn model cycles in Newton iteration there from the
+default start (doc/failures.rst). Outside CI the crossing corners read 62.8
+to 82.1 deg (doc/crossings.rst).
 
 Temperature coefficient with mismatch
 -------------------------------------
@@ -305,7 +304,7 @@ Operating limits
 The kit rates its sg13_hv gates at 3.3 V at 27 C. At VDDA 3.6 V the level
 shifters and the comparator latch see the full supply on their gates, up to
 3.6 V at 85 C (the startup bench prints the largest sg13_hv gate voltage,
-3.600 V at ff_hot in the CI run of commit 3622e42). The full-swing devices are long (NMOS L of 0.6 um or more, PMOS
+3.600 V at ff_hot in the CI run of commit 14746c8). The full-swing devices are long (NMOS L of 0.6 um or more, PMOS
 0.5 um or more) for this reason. No npn13G2 junction sees more than 1.5 V,
 the kit's BVCEO being 1.4 V at least (0.875 V at most in the same run, at ss_cold on the 1 us ramp).
 
@@ -324,10 +323,10 @@ Two blocks are drawn, and the rest of the analog part is schematic only.
    * - bandgap core (npn array, divider, resistors)
      - 195.3 x 102.2 um
      - 19960 um2
-     - GDS built by the clean-clone CI run of commit 7d9275b
+     - GDS built by the clean-clone CI run of commit 14746c8
    * - sense resistor with its trim sections and gates
-     - 169.0 x 121.6 um
-     - 20549 um2
+     - 217.5 x 139.3 um
+     - 30298 um2
      - the same run
    * - calibration logic, standard cells
      - 
@@ -342,7 +341,7 @@ Curves
 ------
 
 Each plot was drawn by ``make plots`` (bench/plot_curves.py) from the
-figures that the benches printed in the clean-clone CI run of commit 3622e42.
+figures that the benches printed in the clean-clone CI run of commit 14746c8.
 
 .. image:: iout_temperature.png
 

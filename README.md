@@ -46,37 +46,34 @@ holds it low until 5/12 of VDDA passes VREF (about 2.9 V).
 ## Results
 
 Every figure of this section comes from the clean-clone run of `.ci/run` on
-commit 3622e42, which passed in 57 min 17 s: signoff/bandgap.toml,
-signoff/sense_resistor.toml and signoff/pyrcal_crossings.toml ended SIGNOFF
-PASS, and signoff/pyrcal.toml SIGNOFF OPEN on one row of `signoff/pending`,
-the bandgap loop at ff_hot. Its three planted faults were caught. The bandgap
+commit 14746c8, with an empty HOME, which passed in 29 min 55 s and used
+224.8 core-minutes: all four configurations ended SIGNOFF PASS, with
+`signoff/pending` empty, and the four planted faults were caught. The bandgap
 core and the sense resistor are simulated from their extracted netlists
 (capacitance only) and every other block from its schematic, which is what
 "extracted" means in the last column. Accuracy and the spread before
 calibration are over ten mismatch samples at each of tt, ss_cold and ff_hot.
-The figures of the rows that existed before are the same as those of the
-clean-clone runs of commits 7d9275b, b3928f1 and dc8b54a.
 
 | row | limit | figure (worst) | where | netlist |
 |---|---|---|---|---|
-| function_typ | 9.6 to 10.4 uA | 10.046 uA, code 33 | tt | extracted |
-| function | 9.6 to 10.4 uA | 10.140 uA (9.968 to 10.140) | ss_cold | extracted |
-| accuracy | 9.6 to 10.4 uA | 9.862 to 10.221 uA over 30 samples | ff_hot sample 3, ss_cold sample 9 | extracted |
-| precal_spread | reported | 9.246 to 11.040 uA (30 samples) | all samples | extracted |
-| tempco | at most 120 ppm/K | 30.0 ppm/K (23.7 tt, 26.5 ff_hot) | ss_cold | extracted |
-| tempco_stretch | at most 50 ppm/K | 30.0 ppm/K | ss_cold | extracted |
-| ripple | at most 1 % | 0.706 % (0.578 tt, 0.479 ss_cold) | ff_hot | extracted |
-| line_regulation | at most 0.5 %/V | 0.129 %/V | ff_hot | extracted |
-| compliance | at most 0.5 % | 0.0069 % | ff_hot | extracted |
+| function_typ | 9.6 to 10.4 uA | 10.045 uA, code 33 | tt | extracted |
+| function | 9.6 to 10.4 uA | 9.969 to 10.045 uA (10.030 ss_cold, code 26) | ff_hot, tt | extracted |
+| accuracy | 9.6 to 10.4 uA | 9.782 to 10.180 uA over 30 samples | ff_hot sample 3, ss_cold sample 9 | extracted |
+| precal_spread | reported | 9.248 to 11.101 uA (30 samples) | all samples | extracted |
+| tempco | at most 120 ppm/K | 29.9 ppm/K (23.6 tt, 27.2 ff_hot) | ss_cold | extracted |
+| tempco_stretch | at most 50 ppm/K | 29.9 ppm/K | ss_cold | extracted |
+| ripple | at most 1 % | 0.726 % (0.585 ss_cold, 0.715 ff_hot) | tt | extracted |
+| line_regulation | at most 0.5 %/V | 0.133 %/V | ff_hot | extracted |
+| compliance | at most 0.5 % | 0.0068 % | ff_hot | extracted |
 | settling | at most 25 us | 22.7 us | ss_cold | extracted |
-| power | at most 400 uW | 201.5 uW, VDDA and VDDD of the cal bench; the logic's own 81 uW is left out (below) | tt | extracted |
-| model_agreement | at most 1 % | 1.058 %, not met (0.003 tt, 0.001 ff_hot), model against the calibration on transistors, `signoff sim` of cceafd6 (doc/model.rst) | ss_cold | model against extracted |
-| model_current (project) | 9.6 to 10.4 uA | 9.968 to 10.046 uA | ff_hot, tt | model |
-| replica_ratio (project) | 0.995 to 1.005 | 0.99996 (0.999996 ss_cold, 0.999999 ff_hot), `signoff sim` of cceafd6 | tt | extracted |
-| bandgap_loop | at least 45 deg | 66.4 deg at ss_cold, 74.4 at tt; ff_hot not measured (no operating point, on `signoff/pending`) | ss_cold | extracted |
-| vi_loop | at least 45 deg | 59.1 deg (62.7 tt, 65.0 ss_cold) | ff_hot | extracted |
-| startup | at most 1 % | 0.092 % | ss_cold, 1 us ramp | extracted |
-| startup_release | at most 100 nA | 1.85 nA | ss_cold, 1 us ramp | extracted |
+| power | at most 400 uW | 228.2 uW, VDDA and VDDD of the cal bench; the logic's own 81 uW is left out (below) | tt | extracted |
+| model_agreement | at most 1 % | 0.001 % at every corner, model against the full calibration on transistors | all | model against extracted |
+| model_current (project) | 9.6 to 10.4 uA | 9.969 to 10.045 uA | ff_hot, tt | model |
+| replica_ratio (project) | 0.995 to 1.005 | 0.99998 to 1.00000 | tt | extracted |
+| bandgap_loop | at least 45 deg | 66.4 deg (74.4 tt, 76.0 ff_hot) | ss_cold | extracted |
+| vi_loop | at least 45 deg | 57.5 deg (59.1 tt, 59.6 ss_cold) | ff_hot | extracted |
+| startup | at most 1 % | 0.093 % | ss_cold, 1 us ramp | extracted |
+| startup_release | at most 100 nA | 1.87 nA | ss_cold, 1 us ramp | extracted |
 | npn_junctions | at most 1.5 V | 0.875 V | ss_cold, 1 us ramp | extracted |
 | supply_good (project) | 2.75 to 3.0 V on the 1 ms ramp | 2.899 to 2.927 V | ff_hot to ss_cold | extracted |
 | trim_gates | at most 0.5 % | 0.214 % | ff_hot | extracted |
@@ -87,23 +84,23 @@ clean-clone runs of commits 7d9275b, b3928f1 and dc8b54a.
 | flow_route | 0 violations | 0 | | routed logic |
 | comparator rows (project) | 0 wrong, at most 31.25 ns, at most 10 nA, 0 level-up failures | 0, 2.41 ns, 0.92 nA, 0 | every corner, VDDA 3.0/3.3/3.6 V | extracted |
 
-The cal bench at tt ends at code 33 (100001) with DONE high, IOUT 10.046 uA
-at 1.5 V, DONE 21.0 us after the end of the 10 us supply ramp and 201 uW. At
-ss_cold it ends at code 25 and 10.140 uA, at ff_hot at code 42 and 9.968 uA.
-The trim step is about 1 %, about the spread of the mismatch samples around
-their corner, so most samples end on their corner's code or the next.
+The cal bench at tt ends at code 33 (100001) with DONE high, IOUT 10.045 uA
+at 1.5 V, DONE 21.0 us after the end of the 10 us supply ramp and 228 uW. At
+ss_cold it ends at code 26 and 10.030 uA, at ff_hot at code 42 and 9.969 uA,
+each the code of the held-code trim search (doc/settling.rst). The
+calibrated means of the ten samples are 9.995 uA at tt, 10.055 uA at ss_cold
+and 9.948 uA at ff_hot, with sigmas of 0.097, 0.069 and 0.099 uA. The trim
+step is about 1 %, about the spread of the mismatch samples around their
+corner, so most samples end on their corner's code or the next.
 
 The power row counts what the cal bench draws from VDDA and VDDD, level
 shifters included. The logic in d_cosim draws nothing there, and the flow's
 power report puts the logic's own share at 81 uW at 32 MHz (typical corner,
 1.2 V, inputs toggling once in ten clocks). That share is left out of the
-row's figure. With it the total is about 282 uW, still under 400 uW, and the
+row's figure. With it the total is about 309 uW, still under 400 uW, and the
 host can stop CLK once DONE is high, since the logic then holds its state.
-
-Not met or not measured in that run: the bandgap loop margin at ff_hot. No
-DC operating point converges there for the AC run, and the bench refuses
-ngspice's transient fallback, which ends in the core's zero state and whose
-AC results the circuit does not have (doc/failures.rst).
+The V-to-I amplifier's tails were raised from 2 to 6 uA so that the search
+decides on a settled current, which took the power from 201.5 to 228.2 uW.
 
 The crossing configuration and the drawn blocks, same run:
 
@@ -111,7 +108,7 @@ The crossing configuration and the drawn blocks, same run:
 |---|---|
 | signoff/bandgap.toml | SIGNOFF PASS: DRC, LVS, our extraction, the planted emitter fault caught by LVS, balance VREF 1.1932 to 1.2046 V |
 | signoff/sense_resistor.toml | SIGNOFF PASS: DRC, LVS, our extraction, RS at code 32 109.06 to 127.85 kohm, steps 0.982 to 1.029 LSB, gate share at most 0.214 % |
-| signoff/pyrcal_crossings.toml | SIGNOFF PASS: start-up at most 0.777 % off at the deadline (ss_hot_bcs, 1 us ramp), release at most 12.6 nA, npn junctions at most 0.948 V, ready at 2.898 to 2.953 V on the 1 ms ramp, trim gates at most 0.373 %, tempco 81.4 ppm/K at ss_cold_bcs (schematic) |
+| signoff/pyrcal_crossings.toml | SIGNOFF PASS: start-up at most 0.779 % off at the deadline (ss_hot_bcs, 1 us ramp), release at most 12.7 nA, npn junctions at most 0.947 V, ready at 2.898 to 2.953 V on the 1 ms ramp, trim gates at most 0.373 %, tempco 82.3 ppm/K at ss_cold_bcs (schematic) |
 | layout/check_rules.py | LU.b and the wide-line spacing rules met on both blocks (LU.b at most 2.1 and 5.4 um) |
 
 ## Blocks and ports
@@ -194,11 +191,16 @@ An operating point counts only if Newton iteration converged from its
 nodesets. Gmin and source stepping are off, and ngspice's transient fallback
 fails the point. Its VREF must be within 2% of the power-up's, and the
 operating point at the reset code must reproduce the power-up's last point
-within 1 mV on the core's nodes. At ff_hot Newton iteration does not converge,
-from the power-up's last point or from earlier points of it, and we have not
-found why. There the benches print a note and run their power-up decks
-(bench/tempco_powerups.inc, bench/psrr_powerups.inc), in which every trial
-and temperature powers the circuit up from zero as before.
+within 1 mV on the core's nodes. At ff_hot Newton iteration does not converge
+from ngspice's own junction start, because the kit's VBIC npn cycles there at
+85 C and a few tens of nA (doc/failures.rst, the bandgap loop at ff_hot). A
+point that fails is solved again with every npn of the power-up started off,
+which converges at ff_hot (tempco 27.2 ppm/K, code 42, and ripple 0.715 %,
+the same as the power-up decks read). Where that fails too, the benches
+print a note and run their power-up decks (bench/tempco_powerups.inc,
+bench/psrr_powerups.inc), in which every trial and temperature powers the
+circuit up from zero as before; no run of the CI run of commit 14746c8 fell
+back.
 
 The old figures below come from `signoff sim` of commit 0d6a30d and the new
 ones from `signoff sim` of the working tree of commit 5c19cc3, with the
@@ -213,6 +215,7 @@ user time of the whole `signoff sim`, with the machine shared.
 | ss_cold, new | 26 | 30.09 | 10.03189 / 10.06896 / 10.06385 uA | 121 s |
 | ff_hot, old | 42 | 26.48 | 9.94349 / 9.97643 / 9.96777 uA | 792 s |
 | ff_hot, new (power-up deck) | 42 | 26.48 | the same | 802 s |
+| ff_hot, npns started off (commit 14746c8, after the V-to-I and trim-gate change) | 42 | 27.20 | 9.94202 / 9.97588 / 9.96628 uA | 268 s of run time |
 
 The old power-ups read IOUT from 23 to 25 us. At ss_cold their points from -40
 to -2.5 C are 0.1 to 0.5 nA higher because the loops were still settling: at
@@ -236,6 +239,7 @@ the new runs. With two mismatch samples at tt the new bench read 25.34 and
 | tt, new | 33 | 0.57758 % | 99 s |
 | ss_cold, new | 26 | 0.47931 % | 88 s |
 | ff_hot, new (power-up deck) | 42 | 0.70556 % | 390 s |
+| ff_hot, npns started off (commit 14746c8, after the V-to-I and trim-gate change) | 42 | 0.71474 % | 220 s of run time |
 
 The startup bench's 1 ms ramp took every step at its 20 ns limit, 51700 of
 them, since ngspice keeps one largest step for a whole run and the
@@ -328,13 +332,14 @@ marker layers that Magic leaves out. Each block has a configuration of kind
 analog (signoff/bandgap.toml, signoff/sense_resistor.toml) with DRC, LVS,
 extraction and a row on the block alone, and signoff/pyrcal.toml simulates
 both from their extracted netlists (capacitance only). The sizes are those of
-the GDS that the clean-clone CI run of commit 7d9275b built (signoff printed
-19960 and 20549 um2).
+the GDS that the clean-clone CI run of commit 14746c8 built (signoff printed
+19960 and 30298 um2). The sense resistor grew from 20549 um2 when each trim
+gate got its bypass and discharge switches and larger filter capacitors.
 
 | block | size | array | row of its own |
 |---|---|---|---|
 | bandgap | 195.3 x 102.2 um | 14 x 14 npn13G2, 16 unit-side in a common centroid, 48 dummies | balance VREF 1.17 to 1.23 V |
-| sense_resistor | 169.0 x 121.6 um | 131 LSB cells in one array with a ring of 50 dummy cells | RS at code 32, every step, gate share |
+| sense_resistor | 217.5 x 139.3 um | 131 LSB cells in one array with a ring of 50 dummy cells | RS at code 32, every step, gate share |
 
 Both blocks are signed off on our own extraction, layout/extract.tcl (Magic,
 capacitance only), set as `extracted` in the configurations. It writes every
@@ -376,28 +381,61 @@ On a fresh machine, the calibration bench at the typical corner and the tests:
 layouts and our extraction), runs the tests and the rule script, and then
 `signoff run` on every configuration in signoff/, printing the time of each.
 
-`.ci/run` runs the configurations side by side. In the clean-clone run of
-commit 3622e42 the whole run took 57 min 17 s on 8 cores: signoff/bandgap.toml
-49 s, signoff/sense_resistor.toml 126 s, signoff/pyrcal_crossings.toml
-1367 s and signoff/pyrcal.toml 3393 s. Of the last, the spec rows took
-2591 s and the planted faults 801 s, which signoff runs after them. Most of
-the spec time is the 33 cal runs, each about 220 s of one core when it has
-the core to itself, and the three tempco runs and the three model runs
-(about 7 min of one core each, 4.5 min of it the held-code trim search) take
-most of the rest. The fault on the replica reruns the model bench at every
-corner, and signoff ran two of those side by side and the third after them,
-so nearly all of the fault time is the model bench. The run is some 27
-minutes above its 30 minute aim. The clean-clone run of commit d45df90,
-which added the docs and curves to 3622e42, printed the same figures in
-54 min 57 s. Before the model, the logic bench, the flow and the faults were
-added, the clean-clone run of commit dc8b54a took 32 min 58 s. Since commit
-cceafd6 the model bench runs the calibration on transistors in place of the
-held-code trim search, 333 s of one core at tt against 409 s before
-(doc/model.rst), and the replica fault reruns the ratio bench, 25 to 31 s a
-corner, in place of the model bench. No CI run has been made of it yet.
-5c19cc3 tempco and psrr solve operating points and the slow start-up ramp
-takes larger steps away from the supply-good trip (Held-code and start-up
-benches, above), which no CI run has timed yet.
+`.ci/run` runs the configurations side by side and prints the time of each and
+the CPU time of the whole check (user and system time of every child it
+waited for, builds and tests included). In the clean-clone run of commit
+14746c8, with an empty HOME and no other work on the machine, the whole run
+took 29 min 55 s on 8 cores and 224.8 core-minutes: signoff/bandgap.toml 51 s,
+signoff/sense_resistor.toml 135 s, signoff/pyrcal_crossings.toml 488 s and
+signoff/pyrcal.toml 1750 s, of which the spec rows took 1684 s and the planted
+faults 66 s. The wall time is inside the 30 minute aim, with 5 s to spare.
+The CPU time is 24.8 core-minutes over the 200 at which a 2-core machine
+would still finish inside CI's 120 minutes, so that budget is not met yet.
+
+The table sums the run time of every simulation run in that run's folders by
+bench (`tclsh bench/run_times.tcl build/signoff/NAME`, from the time signoff
+starts a run to its last file). Early in the run up to 16 runs shared the 8
+cores, so the run minutes add up to more than the CPU time; the last column
+scales them by the ratio of the check's CPU time, less about a minute of
+builds and tests, to the summed run time. That ratio is one figure for the
+whole run, so the column is an estimate of each bench's share, not a
+measurement.
+
+| bench | configuration | runs | run minutes | core-minutes, scaled |
+|---|---|---|---|---|
+| cal | pyrcal | 33 | 162.6 | 128.3 |
+| model | pyrcal | 3 | 17.6 | 13.9 |
+| startup | pyrcal | 9 | 13.5 | 10.6 |
+| startup | pyrcal_crossings | 12 | 38.1 | 30.1 |
+| trim | all three | 14 | 19.2 | 15.1 |
+| tempco | pyrcal, pyrcal_crossings | 4 | 10.9 | 8.6 |
+| psrr | pyrcal | 3 | 6.5 | 5.1 |
+| comparator | pyrcal | 9 | 3.2 | 2.5 |
+| bgloop | pyrcal | 3 | 2.6 | 2.1 |
+| dcsweep | pyrcal | 3 | 1.6 | 1.3 |
+| ratio | pyrcal | 3 | 1.4 | 1.1 |
+| flow | pyrcal | 1 | 1.2 | 0.9 |
+| planted faults | pyrcal, bandgap | 8 | 4.1 | 3.2 |
+| viloop, logic, bandgap_core, DRC, LVS, extraction | all |  | 1.2 | 0.9 |
+| all | | | 283.7 | 223.8 |
+
+The 36 calibrations (33 in the cal rows, 3 in the model bench) are about
+three fifths of the CPU time. A calibration takes about 200 s of one core
+alone (14207 time points at tt, two thirds of them set by the 4 ns largest
+step that keeps the host clock's edges within a few ns). Larger steps were
+tried in hand runs of the cal deck and refused: at 8 and 10 ns at tt, and
+with XSPICE's trtol of 7 at 4 ns at ss_cold and ff_hot, Icarus reported time
+going back after rejected steps, so the logic had already run past a time
+that the analog solution then took back. What this run saved against the
+331.7 core-minutes of commit 0d6a30d came from the held-code benches (tempco
+723 to 115 s and psrr 317 to 99 s of one core at tt, with Newton operating
+points after one power-up), the 1 ms start-up (369 to 129 s, small steps only
+around the supply-good trip), the model bench (409 to 333 s with the full
+calibration in place of its six-power-up search), the replica fault on the
+30 s ratio bench in place of the model bench, and the cal run ending 1 us
+after DONE (6 to 16 % of its simulated time). The per-run figures are
+`signoff sim` runs at tt timed with /usr/bin/time on commits 0d6a30d and
+5c19cc3, on a machine shared with other runs.
 
 Other make targets: `make flow` takes the calibration logic through
 OpenROAD into build/flow, `make logic` runs the logic bench into build/logic,
