@@ -192,11 +192,10 @@ The comparator bench ran at each of the ten corners at VDDA 3.0, 3.3 and
 Misses and stops
 ~~~~~~~~~~~~~~~~
 
-- bgloop at ff_hot_3v0 and ff_wcs_hot: no DC operating point converges, as
-  at the locked ff_hot; ngspice's transient fallback ended in the zero state
-  ("operating point not conducting") and the bench refused it. These two
-  margins are missing; ``signoff/pending`` holds them as
-  ``bgloop_fast_hot_crossings``, beside the locked corner's row.
+- bgloop at ff_hot_3v0 and ff_wcs_hot: no DC operating point converged, as
+  at the locked ff_hot, and the bench refused ngspice's transient fallback.
+  Both are measured since the loop bench starts its npns off where Newton
+  iteration fails from the default start (next section).
 - The run ends with make's error for those two and for the project row
   ``supply_good``, which ``records/pyrcal_records.toml`` takes from
   signoff/pyrcal.toml for the 1 ms ramp. Here the start-up ran on the 10 us
@@ -213,6 +212,96 @@ deck could take its operating point from ngspice's transient fallback, so
 those margins are not to be trusted (doc/failures.rst); the 60 kohm resistor
 of commit de49ddb read 76.2 to 89.1 deg with the present deck, and slowed the
 cold start-up (above).
+
+After the settling change
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The V-to-I amplifier (6 uA tails, a zero on the sense node's pole) and the
+trim gates' drive (bypass and discharge switches, 90 kohm PMOS filter) changed
+so that the search decides on a settled current (doc/settling.rst). The
+shortest benches of those blocks and of the loop bench ran again at the ten
+corners, each with ``signoff sim records/pyrcal_records.toml BENCH --corner``
+and the ten corners above. viloop and the startup bench on its 10 us ramp ran
+on commit 00dba98, bgloop at the two fast and hot corners on commit 1e4efea
+(its circuit holds neither changed block), and trim, dcsweep and the
+comparator bench on commit 4d09de3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - startup, VREF error / injection
+     - bgloop margin
+     - viloop margin
+     - trim gates
+     - line / compliance
+   * - ss_cold
+     - 0.0032% / 0.42 nA
+     - 66.4 deg (before)
+     - 59.6 deg
+     - 0.200%
+     - 0.116 %/V / 0.0041%
+   * - ss_cold_3v6
+     - 0.022% / 0.26 nA
+     - 68.3 deg (before)
+     - 59.6 deg
+     - 0.136%
+     - 0.116 %/V / 0.0168%
+   * - ff_hot_3v0
+     - 0.0030% / 0.37 nA
+     - 74.6 deg
+     - 57.6 deg
+     - 0.297%
+     - 0.133 %/V / 0.0022%
+   * - ff_cold_3v0
+     - 0.0031% / 0.26 nA
+     - 66.6 deg (before)
+     - 55.4 deg
+     - 0.185%
+     - 0.076 %/V / 0.0028%
+   * - ss_bcs_cold
+     - 0.0024% / 0.29 nA
+     - 62.8 deg (before)
+     - 56.0 deg
+     - 0.234%
+     - 0.117 %/V / 0.0030%
+   * - ss_bcs_room
+     - 0.0019% / 0.37 nA
+     - 69.2 deg (before)
+     - 57.2 deg
+     - 0.303%
+     - 0.152 %/V / 0.0024%
+   * - ss_bcs_hot
+     - 0.0044% / 0.53 nA
+     - 71.4 deg (before)
+     - 58.4 deg
+     - 0.373%
+     - 0.187 %/V / 0.0023%
+   * - ff_wcs_cold
+     - 0.0008% / 0.20 nA
+     - 72.0 deg (before)
+     - 59.3 deg
+     - 0.115%
+     - 0.069 %/V / 0.0167%
+   * - ff_wcs_room
+     - 0.0011% / 0.24 nA
+     - 79.5 deg (before)
+     - 60.5 deg
+     - 0.149%
+     - 0.075 %/V / 0.0112%
+   * - ff_wcs_hot
+     - 0.0016% / 0.31 nA
+     - 82.1 deg
+     - 61.5 deg
+     - 0.182%
+     - 0.108 %/V / 0.0084%
+
+"Before" marks the bgloop margins of the table above, which the change
+does not touch. The V-to-I margin fell from 59.0 to 65.0 deg to 55.4 to
+61.5 deg, all above the 45 deg limit. The comparator bench at VDDA 3.0, 3.3
+and 3.6 V at each corner made no wrong decision and no level-up failure, its
+slowest decision took 3.1 ns (ss_bcs_hot, 3.0 V) and it drew at most
+0.92 nA when off (ff_wcs_hot, 3.6 V), as before. No run stopped.
 
 Long calibration cases
 ----------------------
