@@ -722,3 +722,19 @@ On commit 00dba98 the record reads at most 0.041% (ff_hot, bit 4), every held
 decision agrees with the search, and the calibration ends on 33, 26 and 42 at
 tt, ss_cold and ff_hot, the codes of the held-code search in the psrr bench.
 The ripple reads 0.726, 0.585 and 0.715% there (psrr bench, the same commit).
+
+Larger steps in the calibration run let the logic run ahead
+-----------------------------------------------------------
+
+A calibration takes about 200 s of one core, two thirds of its 14207 time
+points at tt set by the 4 ns largest step. Hand runs of the cal deck tried
+to cut that. With XSPICE's trtol put back from 1 to 7 (the ``xtrtol``
+option) the tt run read the same code, current and DONE time with 18% fewer
+Newton iterations, but at ss_cold and ff_hot Icarus printed "time reversal"
+errors: ngspice had rejected a step after the logic had already been run to
+its time. Largest steps of 8, 10 and 15 ns with trtol at 1 did the same at tt
+(1, 6 and 5 such errors), and 6 ns gave none at tt for 9% fewer iterations.
+KLU took 8% more iterations. None was kept. The run now pauses at DONE and
+ends 1 us later (``stop when`` and ``resume``), which saved 6 to 16% of the
+simulated time and gave the same figures at the three corners.
+
