@@ -20,9 +20,8 @@ set comp_l {4.64 4.64 4.64 4.64 4.64 3.55}
 # oxide into RS, so each line reaches its gate through rhigh with a MOS
 # capacitor to VSS. The diode across the PMOS filter turns its gate off fast,
 # and a switch of the same size, on while the bit is set, pulls the NMOS gate
-# fully to trim_b: a gate left to fall its last 0.8 V through the filter
-# coupled into RS through its overlap and moved the sense current by 0.01% at
-# the strobe at ss_cold.
+# fully to trim_b, since a gate left to fall its last 0.8 V through the filter
+# couples into RS through its overlap until after the strobe.
 set filter_r "w=0.5u l=85u"
 set filter_c "w=20u l=15u ng=2"
 set diode "w=1u l=0.6u"
@@ -33,9 +32,9 @@ set diode "w=1u l=0.6u"
 set filter_c_n "w=40u l=15u ng=4"
 
 # PMOS gate resistor, about 90 kohm in the same length. The gate of a set
-# bit rises its last volt through this filter, and it couples into the
-# section node through the accumulated channel: with 250 kohm that tail
-# still moved the sense current by 0.03% at the strobe at ss_cold.
+# bit rises its last volt through this filter and couples into the section
+# node through the accumulated channel, so the tail must be over before the
+# strobe.
 set filter_r_p "w=1.25u l=85u"
 
 # Bypass of the NMOS filter when a bit is cleared: the switch joins the line

@@ -6,8 +6,8 @@ Xbias bias bias vdda vdda sg13_hv_pmos w=4u l=4u
 Xbcopy nbias bias vdda vdda sg13_hv_pmos w=4u l=4u
 Xndiode nbias nbias vss vss sg13_hv_nmos w=10u l=4u
 
-* tails, 6 uA each: three times the 2 uA of the first design, so the loop
-* crosses near 1.4 MHz and a trial code settles well before its strobe
+* tails, 6 uA each, so the loop crosses near 1.4 MHz and a trial code
+* settles well before its strobe
 Xtail1 src1 nbias vss vss sg13_hv_nmos w=30u l=4u
 Xtail2 src2 nbias vss vss sg13_hv_nmos w=30u l=4u
 
