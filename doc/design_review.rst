@@ -263,6 +263,7 @@ today. "Not yet" names the part of the work that will cover it.
        power-up search, and the replica fault on a 30 s ratio bench in
        place of the model bench.
      - the CPU line of ``.ci/run`` and README's table of each bench's
-       core-minutes. The clean-clone run of commit 14746c8 took 29 min 55 s
-       on 8 cores and 224.8 core-minutes, so the 200 core-minute budget is
-       not met yet; the 36 calibrations are about three fifths of it
+       core-minutes. The clean-clone runs of commits 14746c8 and 7b51023
+       took 29 min 55 s and 32 min 55 s on 8 cores, and 224.8 and 249.3
+       core-minutes, so the 200 core-minute budget is not met yet; the 36
+       calibrations are about three fifths of it

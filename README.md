@@ -388,9 +388,14 @@ waited for, builds and tests included). In the clean-clone run of commit
 took 29 min 55 s on 8 cores and 224.8 core-minutes: signoff/bandgap.toml 51 s,
 signoff/sense_resistor.toml 135 s, signoff/pyrcal_crossings.toml 488 s and
 signoff/pyrcal.toml 1750 s, of which the spec rows took 1684 s and the planted
-faults 66 s. The wall time is inside the 30 minute aim, with 5 s to spare.
-The CPU time is 24.8 core-minutes over the 200 at which a 2-core machine
-would still finish inside CI's 120 minutes, so that budget is not met yet.
+faults 66 s. A second clean-clone run, of commit 7b51023, which changed only
+docs, test drivers and comments, printed the same figures and took 32 min
+55 s and 249.3 core-minutes (signoff/pyrcal.toml 1924 s), with nothing else
+running on the machine either time: the same check varies by about a tenth
+from run to run. The wall time is at the 30 minute aim, inside it in one run
+and 3 minutes over in the other, and the CPU time is 25 to 49 core-minutes
+over the 200 at which a 2-core machine would still finish inside CI's 120
+minutes, so that budget is not met yet.
 
 The table sums the run time of every simulation run in that run's folders by
 bench (`tclsh bench/run_times.tcl build/signoff/NAME`, from the time signoff
