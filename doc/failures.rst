@@ -738,3 +738,23 @@ KLU took 8% more iterations. None was kept. The run now pauses at DONE and
 ends 1 us later (``stop when`` and ``resume``), which saved 6 to 16% of the
 simulated time and gave the same figures at the three corners.
 
+
+The held-code and start-up benches took most of the CI time
+-----------------------------------------------------------
+
+tempco and psrr powered the whole circuit up from zero for every trial code
+and every temperature, 17 and 6 power-ups of 25 us at a 5 ns largest step,
+and the 1 ms start-up took all of its 51700 steps at its 20 ns limit, which
+the supply-good trip needs but the rest of the ramp does not. Together they
+were a third of the 331.7 core-minutes of the clean-clone CI run of commit
+0d6a30d. The held-code benches now power up once and solve each trial code
+and temperature as a Newton operating point from the settled state
+(bench/held_op.tcl). At ff_hot those points failed from ngspice's default
+junction start, as the bandgap loop did, and are solved again with every npn
+started off. A plain 100 ns step on the 1 ms ramp stopped at the trip with
+"timestep too small" at a bandgap npn (tt), so the start-up bench adds a
+step marker there: a sine current into a capacitor of its own while VDDA is
+between 2.7 and 3.05 V, which holds the step near 18 ns through the
+truncation-error control and lets the rest of the ramp run at 100 ns. At tt
+the three benches went from 723, 317 and 369 s to 115, 99 and 129 s of one
+core with the same figures (README, Held-code and start-up benches).
