@@ -41,14 +41,15 @@ set num_threads=1
 shell ln -sfn $ROOT/build/rtl/pyrcal_cal.vvp pyrcal_cal.vvp
 save v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(xdut.strobe) v(rext) i(vout) i(vdda_source) i(vddd_source)
 
-* The run pauses at DONE and goes on for the 1 us that the measurement reads;
+* The run pauses at DONE and goes on to the time that the measurement reads;
 * a run that never reaches DONE ends at t_stop and fails its measures.
 let half = vddd_v / 2
 stop when v(done) > $&half
 tran 1n $&t_stop_s 0 4n
-let t_paused = time[length(time) - 1]
-if t_paused < t_stop_s - 1.1u
-  let t_finish = t_paused + 1.02u
+let t_edge_s = time[length(time) - 1]
+.include read_time.inc
+if t_read_s < t_stop_s - 0.1u
+  let t_finish = t_read_s + 0.02u
   delete all
   stop when time > $&t_finish
   resume
@@ -63,9 +64,11 @@ meas tran t_strobe_s when v(xdut.strobe)=$&half rise=1
 meas tran i_precal find i(vout) at=$&t_strobe_s
 let i_precal_ua = i_precal * 1e6
 
-* after calibration, over the last half microsecond before DONE + 1 us
-let t_end = t_done_s + 1u
-let t_begin = t_done_s + 0.5u
+* after calibration, over the half microsecond before the read time
+let t_edge_s = t_done_s
+.include read_time.inc
+let t_end = t_read_s
+let t_begin = t_read_s - 0.5u
 meas tran i_final avg i(vout) from=$&t_begin to=$&t_end
 let i_out_ua = i_final * 1e6
 meas tran i_dda avg i(vdda_source) from=$&t_begin to=$&t_end

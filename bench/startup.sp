@@ -104,10 +104,9 @@ let iout_err_pct = abs(iout_dead - iout_final) / abs(iout_final) * 100
 * xrio is rppd 0.5 x 100 um, at least 45.5 kohm over the corners and the temperature range, so the figure errs high.
 let inject_na = abs(vdda_dead - injs_dead) / 45.5e3 * 1e9
 
-* ready at the logic side of the level shifter, its last rise
-* With VDDA still off the level-down output is undefined; the logic is held in reset then.
+* ready at the logic side of the level shifter, its first rise
 let half = vddd_v / 2
-meas tran t_ready_s when v(ready_out)=$&half rise=last
+meas tran t_ready_s when v(ready_out)=$&half rise=1
 let t_ready_us = (t_ready_s - ramp_end) * 1e6
 meas tran vref_at_ready find v(xdut.vref) at=$&t_ready_s
 meas tran vdda_ready find v(vdda) at=$&t_ready_s

@@ -76,9 +76,12 @@ later. On a 1 ms ramp ready rises at 2.899 to 2.927 V of VDDA (startup
 bench). Once ready is high the trip falls lower: on ramps of 0.02 V/us the
 model bench read 2.93 to 2.95 V rising and 2.79 to 2.80 V falling, both
 read late by the comparator's lag of about 1 us.
-A VDDA dip below the falling trip drops ready, and the logic starts the
-search again once ready returns. Holding RST_N low again at any time returns
-the outputs to their reset values at once.
+The shifters that carry ready and the comparator's decision to VDDD hold no
+state, so with VDDA off or below the trip the logic reads ready low and does
+not start. Before the last bit is decided, a dip below the falling trip
+restarts the search. After that the code is held and DONE stays high, even
+through a dip. Holding RST_N low again at any time returns the outputs to
+their reset values at once, and its release starts a new calibration.
 
 Calibration
 -----------

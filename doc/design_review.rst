@@ -267,3 +267,9 @@ today. "Not yet" names the part of the work that will cover it.
        took 29 min 55 s and 32 min 55 s on 8 cores, and 224.8 and 249.3
        core-minutes, so the 200 core-minute budget is not met yet; the 36
        calibrations are about three fifths of it
+   * - 23
+     - With RST_N released and VDDA off, the level-down latch powered up
+       with ready high, and DONE rose before VDDA (14.857 uA, tt).
+     - blocks accuracy
+     - Stateless thick-oxide level-downs with an input hold-down
+     - rows ``late_vdda_accuracy`` and ``late_vdda_done`` (CI)

@@ -758,3 +758,36 @@ between 2.7 and 3.05 V, which holds the step near 18 ns through the
 truncation-error control and lets the rest of the ramp run at 100 ns. At tt
 the three benches went from 723, 317 and 369 s to 115, 99 and 129 s of one
 core with the same figures (README, Held-code and start-up benches).
+
+The logic searched before VDDA was up
+-------------------------------------
+
+level_down was a cross-coupled PMOS latch on VDDD whose two pull-downs took
+their gates from VDDA. Below about 0.7 V of VDDA neither pull-down conducts,
+so the latch kept whatever state the VDDD ramp and mismatch gave it. With the
+analog part alone at the reset code, VDDD up in 1 us and VDDA still near
+0 V, ready read high at the logic in each of four mismatch samples at tt. A
+host may release RST_N once VDDD is valid, so the logic then ran its whole
+search on a comparator that it also read through such a latch and raised
+DONE before VDDA had started. In ``cal_vdda_late`` (RST_N at 1.5 us, VDDA
+on a 10 us ramp from 25 us, tt, two samples) DONE rose at 19.6 us with VDDA
+at 0.1 mV, and once VDDA was up the code 0 gave 14.857 uA and the code 63
+7.740 uA. The cal bench releases RST_N after the ramp, the supply-order
+records ran without mismatch, where the latch powered up low, and the
+start-up bench read the last rise of ready, so none of them showed it.
+
+Both level-downs are now two inverters on VDDD with thick-oxide gates, which
+hold no state, so out reads low whenever the VDDA side does not drive in
+high. A first cut with a thin-oxide output inverter was not enough. With
+VDDA off nothing drove in, and the input PMOS's gate coupled it up to
+0.35 V with the VDDD ramp, so the logic side of ready rose to 0.7 V at
+0.27 us (start-up bench, tt, 1 ms ramp, first rise). The output inverter is
+now thick-oxide too, and a long NMOS with its gate on VDDD holds in at VSS
+with 0.1 to 0.3 uA, which the VDDA side draws while it drives in high (about
+1.2 uW at tt for the two shifters). The start-up bench now reads the first
+rise of ready. On the working tree of this change, ``cal_vdda_late`` ended
+on code 33 at 10.014 uA (sample 1) and code 32 at 10.131 uA (sample 2), with VDDA at 3.300 V when DONE
+rose; the 1 ms start-up at tt read the first rise of ready at 2.885 to
+2.932 V of VDDA over three samples; the slowest comparator decision went
+from 2.41 to 4.17 ns (ss_cold, 3.0 V); and the cal bench at tt read 229.4 uW
+in place of 228.2 uW, with the same code, current and DONE time.

@@ -133,12 +133,16 @@ and the host holds RST_N low until VDDD is valid.
 
 ## Calibration sequence
 
-The host releases RST_N once VDDD is valid. VDDA may still be ramping, because
-ready waits for it. The start-up raises ready 2 to 4 us after the core
-conducts and the supply is good, that is once 5/12 of VDDA passes VREF (about
-2.9 V rising, and by design about 50 mV lower falling once ready is high). If VDDA
-falls below that, ready falls and the logic restarts the search after the
-supply is good again.
+The host releases RST_N once VDDD is valid. VDDA may come up later or still
+be ramping, because ready waits for it. The start-up raises ready 2 to 4 us
+after the core conducts and the supply is good, that is once 5/12 of VDDA
+passes VREF (about 2.9 V rising, and by design about 50 mV lower falling once
+ready is high). The level-down shifters that carry ready and the comparator's
+decision to VDDD hold no state, and each has a weak hold-down on its input, so
+while VDDA is off or below the trip the logic reads ready low and waits.
+Before the last bit is decided, a dip below the falling trip restarts the
+search. After that the code is held and DONE stays high, and only RST_N low
+starts a new calibration.
 
 Once ready is high, the logic waits 128 clocks (4 us) and then tries bits 5
 to 0 for 64 clocks each. The bit is set, the replica node settles for 58
