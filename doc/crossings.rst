@@ -303,6 +303,13 @@ and 3.6 V at each corner made no wrong decision and no level-up failure, its
 slowest decision took 3.1 ns (ss_bcs_hot, 3.0 V) and it drew at most
 0.92 nA when off (ff_wcs_hot, 3.6 V), as before. No run stopped.
 
+With the level-downs made stateless (``signoff sim`` of
+``records/pyrcal_records.toml comparator`` at the same ten corners, VDDA 3.0,
+3.3 and 3.6 V, on the working tree of commit d66aec5), the comparator bench
+made no wrong decision and no level-up failure, its slowest decision took
+4.76 ns (ss_bcs_hot, 3.0 V), and it drew at most 0.92 nA when off
+(ff_wcs_hot, 3.6 V).
+
 Long calibration cases
 ----------------------
 

@@ -68,20 +68,24 @@ Power-up and reset
 
 The host holds RST_N low until VDDD is valid, because the logic has no
 power-on reset of its own. With RST_N low the code is 100000, the mid-scale
-code, and the replica and comparator are off. VDDA may come up before or
-after VDDD and may still be ramping when RST_N is released. The start-up
-holds the internal ready low until the bandgap core conducts and VDDA is
-good, that is until 5/12 of VDDA passes VREF, and then raises it 2 to 4 us
-later. On a 1 ms ramp ready rises at 2.899 to 2.927 V of VDDA (startup
-bench). Once ready is high the trip falls lower: on ramps of 0.02 V/us the
-model bench read 2.93 to 2.95 V rising and 2.79 to 2.80 V falling, both
-read late by the comparator's lag of about 1 us.
+code, and the replica and comparator are off. VDDA may come up before or after
+VDDD and may still be ramping when RST_N is released. The start-up holds the
+internal ready low until the bandgap core conducts and VDDA is good, that is
+until 5/12 of VDDA passes VREF, and then raises it 2 to 4 us later. On a 1 ms
+ramp ready first rises at the logic at 2.899 to 2.927 V of VDDA (startup
+bench, CI run of commit d66aec5). Once ready is high the trip falls lower: on
+ramps of 0.02 V/us the model bench read 2.93 to 2.95 V rising and 2.79 to 2.80
+V falling, both read late by the comparator's lag of about 1 us.
+
 The shifters that carry ready and the comparator's decision to VDDD hold no
 state, so with VDDA off or below the trip the logic reads ready low and does
-not start. Before the last bit is decided, a dip below the falling trip
-restarts the search. After that the code is held and DONE stays high, even
-through a dip. Holding RST_N low again at any time returns the outputs to
-their reset values at once, and its release starts a new calibration.
+not start. With RST_N released at 1.5 us and VDDA ramped from 25 to 35 us,
+DONE rose 20.8 and 21.1 us after the end of the VDDA ramp in two mismatch
+samples at tt (bench cal_vdda_late, the same run). Before the last bit is
+decided, a dip below the falling trip restarts the search. After that the code
+is held and DONE stays high, even through a dip. Holding RST_N low again at
+any time returns the outputs to their reset values at once, and its release
+starts a new calibration.
 
 Calibration
 -----------
@@ -114,7 +118,7 @@ then held until the next reset, and the host may stop CLK.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of commit 14746c8. The
+Every figure below comes from the clean-clone CI run of commit d66aec5. The
 corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors,
 capacitors and npn at their worst case) and ff_hot (ff, 3.6 V, 85 C, best
 case), with VDDD at 1.2, 1.08 and 1.32 V. "Extracted" means that the bandgap
@@ -149,7 +153,7 @@ the real-number model (doc/model.rst).
      - extracted
    * - precal_spread
      - reported
-     - 9.248 to 11.101 uA
+     - 9.247 to 11.101 uA
      - the same 30 samples, at the reset code
      - extracted
    * - tempco
@@ -184,12 +188,12 @@ the real-number model (doc/model.rst).
      - extracted
    * - power
      - at most 400 uW
-     - 228.2 uW without the logic, about 309 uW with its 81 uW
+     - 229.4 uW without the logic, about 310 uW with its 81 uW
      - tt
      - extracted; logic from the flow
    * - model_agreement
      - at most 1%
-     - 0.001%, against the full calibration on transistors, the same code at every corner
+     - 0.0011% (0.001% at tt and ss_cold), against the full calibration on transistors, the same code at every corner
      - every corner
      - model against extracted
    * - model_current (project)
@@ -259,13 +263,23 @@ the real-number model (doc/model.rst).
      - extracted
    * - comparator (project)
      - 0 wrong, at most 31.25 ns, at most 10 nA off
-     - 0 wrong, 2.41 ns, 0.92 nA
+     - 0 wrong, 4.17 ns, 0.92 nA
      - every corner at VDDA 3.0, 3.3, 3.6 V
      - extracted
    * - level_shift (project)
      - 0 failures
      - 0
      - every corner at VDDA 3.0, 3.3, 3.6 V
+     - extracted
+   * - late_vdda_accuracy (project)
+     - 9.6 to 10.4 uA
+     - 10.014 uA (code 33) and 10.131 uA (code 32), RST_N released at 1.5 us and VDDA on a 10 us ramp from 25 us
+     - tt, 2 mismatch samples
+     - extracted
+   * - late_vdda_done (project)
+     - VDDA at least 3.0 V when DONE rises
+     - 3.300 V in the same runs
+     - tt, 2 mismatch samples
      - extracted
 
 The bandgap loop's operating point at ff_hot is found with every npn started

@@ -785,9 +785,12 @@ VDDA off nothing drove in, and the input PMOS's gate coupled it up to
 now thick-oxide too, and a long NMOS with its gate on VDDD holds in at VSS
 with 0.1 to 0.3 uA, which the VDDA side draws while it drives in high (about
 1.2 uW at tt for the two shifters). The start-up bench now reads the first
-rise of ready. On the working tree of this change, ``cal_vdda_late`` ended
-on code 33 at 10.014 uA (sample 1) and code 32 at 10.131 uA (sample 2), with VDDA at 3.300 V when DONE
-rose; the 1 ms start-up at tt read the first rise of ready at 2.885 to
-2.932 V of VDDA over three samples; the slowest comparator decision went
-from 2.41 to 4.17 ns (ss_cold, 3.0 V); and the cal bench at tt read 229.4 uW
-in place of 228.2 uW, with the same code, current and DONE time.
+rise of ready. In hand runs of the working tree of commit d66aec5,
+``cal_vdda_late`` ended on code 33 at 10.014 uA (sample 1) and code 32 at
+10.131 uA (sample 2), with VDDA at 3.300 V when DONE rose. Over three
+samples the 1 ms start-up at tt read the first rise of ready at 2.885 to
+2.932 V of VDDA. The slowest comparator decision went from 2.41 to 4.17 ns
+(ss_cold, 3.0 V), and the cal bench at tt read 229.4 uW in place of
+228.2 uW, with the same code, current and DONE time. The clean-clone CI run
+of that commit read the same for cal_vdda_late, the comparator and the cal
+bench.

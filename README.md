@@ -46,30 +46,33 @@ holds it low until 5/12 of VDDA passes VREF (about 2.9 V).
 ## Results
 
 Every figure of this section comes from the clean-clone run of `.ci/run` on
-commit 14746c8, with an empty HOME, which passed in 29 min 55 s and used
-224.8 core-minutes: all four configurations ended SIGNOFF PASS, with
+commit d66aec5, with an empty HOME, which passed in 55 min 20 s and used
+370.9 core-minutes: all four configurations ended SIGNOFF PASS, with
 `signoff/pending` empty, and the four planted faults were caught. The bandgap
 core and the sense resistor are simulated from their extracted netlists
 (capacitance only) and every other block from its schematic, which is what
 "extracted" means in the last column. Accuracy and the spread before
-calibration are over ten mismatch samples at each of tt, ss_cold and ff_hot.
+calibration are over ten mismatch samples at each of tt, ss_cold and ff_hot,
+and the supply-order rows over two samples at tt.
 
 | row | limit | figure (worst) | where | netlist |
 |---|---|---|---|---|
 | function_typ | 9.6 to 10.4 uA | 10.045 uA, code 33 | tt | extracted |
 | function | 9.6 to 10.4 uA | 9.969 to 10.045 uA (10.030 ss_cold, code 26) | ff_hot, tt | extracted |
 | accuracy | 9.6 to 10.4 uA | 9.782 to 10.180 uA over 30 samples | ff_hot sample 3, ss_cold sample 9 | extracted |
-| precal_spread | reported | 9.248 to 11.101 uA (30 samples) | all samples | extracted |
+| precal_spread | reported | 9.247 to 11.101 uA (30 samples) | all samples | extracted |
 | tempco | at most 120 ppm/K | 29.9 ppm/K (23.6 tt, 27.2 ff_hot) | ss_cold | extracted |
 | tempco_stretch | at most 50 ppm/K | 29.9 ppm/K | ss_cold | extracted |
 | ripple | at most 1 % | 0.726 % (0.585 ss_cold, 0.715 ff_hot) | tt | extracted |
 | line_regulation | at most 0.5 %/V | 0.133 %/V | ff_hot | extracted |
 | compliance | at most 0.5 % | 0.0068 % | ff_hot | extracted |
 | settling | at most 25 us | 22.7 us | ss_cold | extracted |
-| power | at most 400 uW | 228.2 uW, VDDA and VDDD of the cal bench; the logic's own 81 uW is left out (below) | tt | extracted |
-| model_agreement | at most 1 % | 0.001 % at every corner, model against the full calibration on transistors | all | model against extracted |
+| power | at most 400 uW | 229.4 uW, VDDA and VDDD of the cal bench; the logic's own 81 uW is left out (below) | tt | extracted |
+| model_agreement | at most 1 % | 0.0011 % (0.001 tt, ss_cold), model against the full calibration on transistors | all | model against extracted |
 | model_current (project) | 9.6 to 10.4 uA | 9.969 to 10.045 uA | ff_hot, tt | model |
 | replica_ratio (project) | 0.995 to 1.005 | 0.99998 to 1.00000 | tt | extracted |
+| late_vdda_accuracy (project) | 9.6 to 10.4 uA, VDDA 25 us after VDDD and RST_N | 10.014 uA (code 33) and 10.131 uA (code 32) | tt samples 1 and 2 | extracted |
+| late_vdda_done (project) | VDDA at least 3.0 V when DONE rises, the same case | 3.300 V, DONE 20.8 and 21.1 us after the end of the VDDA ramp | tt samples 1 and 2 | extracted |
 | bandgap_loop | at least 45 deg | 66.4 deg (74.4 tt, 76.0 ff_hot) | ss_cold | extracted |
 | vi_loop | at least 45 deg | 57.5 deg (59.1 tt, 59.6 ss_cold) | ff_hot | extracted |
 | startup | at most 1 % | 0.093 % | ss_cold, 1 us ramp | extracted |
@@ -82,22 +85,23 @@ calibration are over ten mismatch samples at each of tt, ss_cold and ff_hot.
 | flow_setup | slack at least 0 ns | 24.03 ns | slow, 5% derate | routed logic |
 | flow_hold | slack at least 0 ns | 0.113 ns | fast, 5% derate | routed logic |
 | flow_route | 0 violations | 0 | | routed logic |
-| comparator rows (project) | 0 wrong, at most 31.25 ns, at most 10 nA, 0 level-up failures | 0, 2.41 ns, 0.92 nA, 0 | every corner, VDDA 3.0/3.3/3.6 V | extracted |
+| comparator rows (project) | 0 wrong, at most 31.25 ns, at most 10 nA, 0 level-up failures | 0, 4.17 ns, 0.92 nA, 0 | every corner, VDDA 3.0/3.3/3.6 V | extracted |
 
 The cal bench at tt ends at code 33 (100001) with DONE high, IOUT 10.045 uA
-at 1.5 V, DONE 21.0 us after the end of the 10 us supply ramp and 228 uW. At
+at 1.5 V, DONE 21.0 us after the end of the 10 us supply ramp and 229 uW. At
 ss_cold it ends at code 26 and 10.030 uA, at ff_hot at code 42 and 9.969 uA,
 each the code of the held-code trim search (doc/settling.rst). The
 calibrated means of the ten samples are 9.995 uA at tt, 10.055 uA at ss_cold
-and 9.948 uA at ff_hot, with sigmas of 0.097, 0.069 and 0.099 uA. The trim
+and 9.948 uA at ff_hot, with sigmas of 0.096, 0.069 and 0.099 uA. The trim
 step is about 1 %, about the spread of the mismatch samples around their
 corner, so most samples end on their corner's code or the next.
 
 The power row counts what the cal bench draws from VDDA and VDDD, level
-shifters included. The logic in d_cosim draws nothing there, and the flow's
+shifters included, and the input hold-downs of the two level-downs draw about
+1.2 uW of it. The logic in d_cosim draws nothing there, and the flow's
 power report puts the logic's own share at 81 uW at 32 MHz (typical corner,
 1.2 V, inputs toggling once in ten clocks). That share is left out of the
-row's figure. With it the total is about 309 uW, still under 400 uW, and the
+row's figure. With it the total is about 310 uW, still under 400 uW, and the
 host can stop CLK once DONE is high, since the logic then holds its state.
 The V-to-I amplifier's tails were raised from 2 to 6 uA so that the search
 decides on a settled current, which took the power from 201.5 to 228.2 uW.
@@ -203,8 +207,8 @@ which converges at ff_hot (tempco 27.2 ppm/K, code 42, and ripple 0.715 %,
 the same as the power-up decks read). Where that fails too, the benches
 print a note and run their power-up decks (bench/tempco_powerups.inc,
 bench/psrr_powerups.inc), in which every trial and temperature powers the
-circuit up from zero as before; no run of the CI run of commit 14746c8 fell
-back.
+circuit up from zero as before; no run of the CI runs of commits 14746c8 and
+d66aec5 fell back.
 
 The old figures below come from `signoff sim` of commit 0d6a30d and the new
 ones from `signoff sim` of the working tree of commit 5c19cc3, with the
@@ -388,54 +392,57 @@ layouts and our extraction), runs the tests and the rule script, and then
 `.ci/run` runs the configurations side by side and prints the time of each and
 the CPU time of the whole check (user and system time of every child it
 waited for, builds and tests included). In the clean-clone run of commit
-14746c8, with an empty HOME and no other work on the machine, the whole run
-took 29 min 55 s on 8 cores and 224.8 core-minutes: signoff/bandgap.toml 51 s,
-signoff/sense_resistor.toml 135 s, signoff/pyrcal_crossings.toml 488 s and
-signoff/pyrcal.toml 1750 s, of which the spec rows took 1684 s and the planted
-faults 66 s. A second clean-clone run, of commit 7b51023, which changed only
-docs, test drivers and comments, printed the same figures and took 32 min
-55 s and 249.3 core-minutes (signoff/pyrcal.toml 1924 s), with nothing else
-running on the machine either time: the same check varies by about a tenth
-from run to run. The wall time is at the 30 minute aim, inside it in one run
-and 3 minutes over in the other, and the CPU time is 25 to 49 core-minutes
-over the 200 at which a 2-core machine would still finish inside CI's 120
-minutes, so that budget is not met yet.
+d66aec5, with an empty HOME and no other work on the machine, the whole run
+took 55 min 20 s on 8 cores and 370.9 core-minutes: signoff/bandgap.toml
+73 s, signoff/sense_resistor.toml 206 s, signoff/pyrcal_crossings.toml 712 s
+and signoff/pyrcal.toml 3250 s. Its machine ran the decks about half as
+fast as the earlier runs did. There the cal deck at tt took 415 s of one core
+on commit 15bb6c5, before the level-down change, and 424 s on d66aec5 (two
+`signoff sim` runs side by side, timed with /usr/bin/time), against about
+200 s in the earlier runs. The clean-clone runs of commits 14746c8 and
+7b51023 took 29 min 55 s and 32 min 55 s, and 224.8 and 249.3 core-minutes.
+The two runs of cal_vdda_late, which d66aec5 added, took 18.1 of the run
+minutes below. The wall time is past the 30 minute aim, and the CPU time is
+past the 200 core-minutes at which a 2-core machine would still finish inside
+CI's 120 minutes, so that budget is not met.
 
-The table sums the run time of every simulation run in that run's folders by
-bench (`tclsh bench/run_times.tcl build/signoff/NAME`, from the time signoff
-starts a run to its last file). Early in the run up to 16 runs shared the 8
-cores, so the run minutes add up to more than the CPU time; the last column
-scales them by the ratio of the check's CPU time, less about a minute of
-builds and tests, to the summed run time. That ratio is one figure for the
-whole run, so the column is an estimate of each bench's share, not a
+The table sums the run time of every simulation run in the run folders of
+d66aec5 by bench (`tclsh bench/run_times.tcl build/signoff/NAME`, from the
+time signoff starts a run to its last file). The four configurations' runs
+shared the 8 cores, so the run minutes add up to more than the CPU time. The
+last column scales them by the ratio of the check's CPU time, less about a
+minute of builds and tests, to the summed run time. That ratio is one figure
+for the whole run, so the column is an estimate of each bench's share, not a
 measurement.
 
 | bench | configuration | runs | run minutes | core-minutes, scaled |
 |---|---|---|---|---|
-| cal | pyrcal | 33 | 162.6 | 128.3 |
-| model | pyrcal | 3 | 17.6 | 13.9 |
-| startup | pyrcal | 9 | 13.5 | 10.6 |
-| startup | pyrcal_crossings | 12 | 38.1 | 30.1 |
-| trim | all three | 14 | 19.2 | 15.1 |
-| tempco | pyrcal, pyrcal_crossings | 4 | 10.9 | 8.6 |
-| psrr | pyrcal | 3 | 6.5 | 5.1 |
-| comparator | pyrcal | 9 | 3.2 | 2.5 |
-| bgloop | pyrcal | 3 | 2.6 | 2.1 |
-| dcsweep | pyrcal | 3 | 1.6 | 1.3 |
-| ratio | pyrcal | 3 | 1.4 | 1.1 |
-| flow | pyrcal | 1 | 1.2 | 0.9 |
-| planted faults | pyrcal, bandgap | 8 | 4.1 | 3.2 |
-| viloop, logic, bandgap_core, DRC, LVS, extraction | all |  | 1.2 | 0.9 |
-| all | | | 283.7 | 223.8 |
+| cal | pyrcal | 33 | 256.2 | 205.4 |
+| cal_vdda_late | pyrcal | 2 | 18.1 | 14.5 |
+| model | pyrcal | 3 | 29.6 | 23.7 |
+| startup | pyrcal | 9 | 22.9 | 18.4 |
+| startup | pyrcal_crossings | 12 | 60.4 | 48.4 |
+| trim | all three | 14 | 28.2 | 22.6 |
+| tempco | pyrcal, pyrcal_crossings | 4 | 15.4 | 12.4 |
+| psrr | pyrcal | 3 | 10.1 | 8.1 |
+| comparator | pyrcal | 9 | 3.6 | 2.9 |
+| bgloop | pyrcal | 3 | 3.5 | 2.8 |
+| dcsweep | pyrcal | 3 | 2.3 | 1.8 |
+| ratio | pyrcal | 3 | 1.8 | 1.4 |
+| flow | pyrcal | 1 | 1.5 | 1.2 |
+| planted faults | pyrcal, bandgap | 8 | 5.5 | 4.4 |
+| viloop, logic, bandgap_core, DRC, LVS, extraction | all |  | 2.2 | 1.8 |
+| all | | | 461.3 | 369.8 |
 
-The 36 calibrations (33 in the cal rows, 3 in the model bench) are about
-three fifths of the CPU time. A calibration takes about 200 s of one core
-alone (14207 time points at tt, two thirds of them set by the 4 ns largest
-step that keeps the host clock's edges within a few ns). Larger steps were
+The 38 calibrations (33 in the cal rows, 2 in cal_vdda_late, 3 in the model
+bench) are about two thirds of the CPU time. A calibration took about 200 s
+of one core alone on the machine of the earlier runs (14207 time points at
+tt, two thirds of them set by the 4 ns largest step that keeps the host
+clock's edges within a few ns). Larger steps were
 tried in hand runs of the cal deck and refused: at 8 and 10 ns at tt, and
 with XSPICE's trtol of 7 at 4 ns at ss_cold and ff_hot, Icarus reported time
 going back after rejected steps, so the logic had already run past a time
-that the analog solution then took back. What this run saved against the
+that the analog solution then took back. What the run of 14746c8 saved against the
 331.7 core-minutes of commit 0d6a30d came from the held-code benches (tempco
 723 to 115 s and psrr 317 to 99 s of one core at tt, with Newton operating
 points after one power-up), the 1 ms start-up (369 to 129 s, small steps only
